@@ -1,0 +1,29 @@
+# hohsigmadelta build and checks
+
+CELLS   := ota ota2 bias strongarm tspc_dff rz_gates dac_switch sum_network clkbuf
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG  := signoff/hohsigmadelta.toml
+
+.PHONY: all netlist loop test clean
+
+all: loop
+
+netlist: $(NETLIST)
+
+# write each leaf cell's subcircuit from its schematic
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# run the whole modulator at the typical corner
+loop: netlist
+	signoff sim $(CONFIG) loop --corner tt
+
+test: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec
