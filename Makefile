@@ -1,11 +1,12 @@
 # hohsigmadelta build and checks
 
-CELLS   := ota ota2 bias strongarm tspc_dff rz_gates dac_switch sum_network clkbuf
+CELLS   := ota ota2 bias strongarm tspc_dff rz_gates dac_switch dac_switch_small sum_network clkbuf
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/hohsigmadelta.toml
+JOBS    ?= $(shell nproc)
 
-.PHONY: all netlist loop test clean
+.PHONY: all netlist loop test readme clean
 
 all: loop
 
@@ -23,7 +24,12 @@ loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
 
 test: netlist
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+
+# refresh the README's table from the last sign-off run
+readme:
+	tclsh scripts/results.tcl -readme README.md build/signoff/hohsigmadelta \
+	    signoff/hohsigmadelta.limits.toml $(CONFIG)
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPP W=60 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPP W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -12,8 +12,8 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l_MPP_S sig_type=std_logic lab=VREFP}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l_MPP_G sig_type=std_logic lab=PGP}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l_MPP_D sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l_MPP_B sig_type=std_logic lab=VREFP}
-T {80 ohm at 1.4 V Vsg, under 1 % of R_dac1 over corners} 290 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=MNP W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {225 to 295 ohm, small node charge; with MNP the branch moves under 1 %} 290 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=MNP W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l_MNP_D sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l_MNP_G sig_type=std_logic lab=NGP}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l_MNP_S sig_type=std_logic lab=VREFN}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l_MNP_B sig_type=std_logic lab=VSS}
-T {26 to 92 ohm from ff_cold to ss_hot} 710 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPN W=60 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+T {65 to 230 ohm from ff_cold to ss_hot} 710 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPN W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 1020 200 0 0 {name=l_MPN_G sig_type=std_logic lab=PGN}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l_MPN_D sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l_MPN_B sig_type=std_logic lab=VREFP}
 T {matches MPP} 1130 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=MNN W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=MNN W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,3 +50,4 @@ C {devices/iopin.sym} 40 -20 0 0 {name=p7 lab=VREFP}
 C {devices/iopin.sym} 40 10 0 0 {name=p8 lab=VREFN}
 C {devices/iopin.sym} 40 40 0 0 {name=p9 lab=VSS}
 T {PMOS switches sit in an n-well tied to VREFP, so a reference that is up before VDD forward-biases no junction.} 300 -200 0 0 0.25 0.25 {}
+T {The switch node floats between RZ pulses and its charge reaches the integrator with the pulse, so the switches are no wider than the 1 % resistance budget needs.} 300 -170 0 0 0.25 0.25 {}

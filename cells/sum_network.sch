@@ -9,17 +9,17 @@ C {devices/lab_pin.sym} 200 170 0 1 {name=l_RAP_P sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 200 230 0 1 {name=l_RAP_M sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l_RAP_B sig_type=std_logic lab=VSS}
 T {R_a 2 kOhm, keeps the summing node tau under 0.5 ns} 290 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 620 200 0 0 {name=RBP W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 200 0 0 {name=RBP W=0.35 L=60.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l_RBP_P sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l_RBP_M sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l_RBP_B sig_type=std_logic lab=VSS}
-T {R_b 160 kOhm, R_a/(R_a+R_b) sets the direct-path weight k0} 710 180 0 0 0.18 0.18 {}
+T {R_b 61.5 kOhm, direct-path weight k0 = 20 R_a/R_b = 0.65, covers the integrators lag} 710 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RAN W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 170 0 1 {name=l_RAN_P sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l_RAN_M sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l_RAN_B sig_type=std_logic lab=VSS}
 T {matches RAP} 1130 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 200 0 0 {name=RBN W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 200 0 0 {name=RBN W=0.35 L=60.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l_RBN_P sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1460 230 0 1 {name=l_RBN_M sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l_RBN_B sig_type=std_logic lab=VSS}

@@ -1,0 +1,59 @@
+First integrator with its DAC, input-referred offset of one mismatch sample
+
+.include ../src/integrator1.spice
+
+.param period=15.625n
+
+* supply, bias and references
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vrefps refps 0 1.4
+rrefp refps vrefp 10
+vrefns refns 0 0.4
+rrefn refns vrefn 10
+xbias ibias ib1 ib2 vcmref vrefp vrefn vdd 0 bias
+
+* input sources at 0.9 V through 1 kOhm per side, differential part from the servo
+vcm cm 0 0.9
+esp sp cm servo 0 0.5
+esn sn cm servo 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+
+* DAC gates, alternating +1 and -1 RZ pulses in the clock-low half
+vup up 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {2*period})
+vupb upb 0 pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {2*period})
+vdn dn 0 pulse(0 {vdd} {3*period/2} 100p 100p {period/2-100p} {2*period})
+vdnb dnb 0 pulse({vdd} 0 {3*period/2} 100p 100p {period/2-100p} {2*period})
+
+* first integrator
+xint1 inp inn x1p x1n x1p x1n cms1 cms1 up upb dn dnb vrefp vrefn vcmref ib1 vdd 0 integrator1
+
+* second integrator's input resistors, into a stand-in for its virtual grounds
+vvg2 vg2 0 0.9
+xr2p x1p vg2 0 sky130_fd_pr__res_high_po W=0.69 L=83.81 mult=1 m=1
+xr2n x1n vg2 0 sky130_fd_pr__res_high_po W=0.69 L=83.81 mult=1 m=1
+
+* proportional servo through a low-pass
+* It crosses over near 1 MHz, settles within 1 us, and leaves about 10 mV of ripple at the
+* input, which the average over whole pattern periods removes.
+gs servo 0 x1p x1n 0.33m
+rs servo 0 1k noisy=0
+cs servo 0 32p
+
+.control
+save v(sp) v(sn) v(x1p) v(x1n)
+tran 20p 3u
+
+* average the input over the last 32 pattern periods
+let vin_diff = v(sp) - v(sn)
+meas tran vin_mean avg vin_diff from=2u to=3u
+let vos_mv = 1000 * vin_mean
+
+* check that x1 no longer drifts
+let x1_diff = v(x1p) - v(x1n)
+meas tran x1_first avg x1_diff from=2u to=2.5u
+meas tran x1_last avg x1_diff from=2.5u to=3u
+let drift_mv = 1000 * (x1_last - x1_first)
+print vos_mv drift_mv
+.endc

@@ -1,0 +1,119 @@
+#!/usr/bin/env tclsh
+# README results table from a sign-off run
+
+package require json
+package require csv
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/results.tcl \[-readme FILE\] RUN_FOLDER CONFIG..."
+    exit 2
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        puts stderr "results: cannot read $path"
+        exit 1
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# map each [[spec]] row to its bench figure
+proc spec_figures {paths} {
+    set figures [dict create]
+    foreach path $paths {
+        set name ""
+        foreach line [split [read_file $path] "\n"] {
+            if {[string trim $line] eq {[[spec]]}} {
+                set name ""
+            } elseif {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
+                set name $value
+            } elseif {$name ne "" && [regexp {^\s*figure\s*=\s*"([^"]+)"} $line -> value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return $figures
+}
+
+# netlist kind of each row from values.csv
+proc row_netlists {path} {
+    set kinds [dict create]
+    set lines [split [string trim [read_file $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        puts stderr "results: unexpected header in $path"
+        exit 1
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            puts stderr "results: cannot parse '$line' in $path"
+            exit 1
+        }
+        dict lappend kinds [lindex $fields 0] [lindex $fields 4]
+    }
+    return $kinds
+}
+
+set readme ""
+if {[lindex $argv 0] eq "-readme"} {
+    set readme [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 2} usage
+set run [lindex $argv 0]
+set figures [spec_figures [lrange $argv 1 end]]
+set kinds [row_netlists [file join $run spec values.csv]]
+set report [json::json2dict [read_file [file join $run report.json]]]
+if {![dict exists $report checks spec items]} {
+    puts stderr "results: no spec items in $run/report.json"
+    exit 1
+}
+
+# one line per row
+set table [list "| Row | Bench figure | Worst figure and corner | Netlist | Status |" "|---|---|---|---|---|"]
+foreach item [dict get $report checks spec items] {
+    set name [dict get $item name]
+    if {![dict exists $figures $name]} {
+        puts stderr "results: row $name is in no configuration given"
+        exit 1
+    }
+    set status [dict get $item status]
+    if {[dict exists $item pending]} {
+        set status "open: [dict get $item pending]"
+    } elseif {$status eq "pass"} {
+        set status met
+    } elseif {$status eq "fail"} {
+        set status missed
+    }
+    set netlist ""
+    if {[dict exists $kinds $name]} {
+        set netlist [join [lsort -unique [dict get $kinds $name]] ", "]
+    }
+    set text [string map {| /} [dict get $item text]]
+    lappend table "| $name | [dict get $figures $name] | $text | $netlist | $status |"
+}
+lappend table "" "Verdict of the run: [dict get $report verdict]."
+
+if {$readme eq ""} {
+    puts [join $table "\n"]
+    exit 0
+}
+
+# replace the marked section of the README
+set begin "<!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->"
+set end "<!-- end of results -->"
+set text [read_file $readme]
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    puts stderr "results: no results markers in $readme"
+    exit 1
+}
+set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $table "\n"]\n[string range $text $last end]"
+set handle [open $readme w]
+puts -nonewline $handle $text
+close $handle
+puts "results: table of [expr {[llength $table] - 4}] rows written to $readme"

@@ -1,0 +1,80 @@
+# hohsigmadelta
+
+hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator for a MEMS inertial-sensor readout on SKY130. It converts a differential signal in a 500 kHz band into a one-bit bitstream at 64 MHz (OSR 64), and it runs from 1.62 V to 1.98 V and from -40 C to 85 C. Two active-RC integrators form the loop filter, a StrongARM comparator decides on the rising clock edge, and a TSPC flip-flop retimes the decision on the falling edge, so the loop delay is a fixed half period. Return-to-zero resistor DACs feed both integrators, and the part of each RZ pulse that runs past the next sampling instant is compensated by a direct DAC path into the comparator input.
+
+```
+          R_in 7k         C1 6.5p            R2 40k        C2 1.17p
+ INP/INN ---/\/\--+---||---+        +---/\/\--+---||---+
+                  |        |        |         |        |        R_a 2k
+                  +-[OTA1]-+--------+         +-[OTA2]-+---/\/\---+----> StrongARM --> SR latch
+                  |                           |                   |       (CLK rise)       |
+      R_dac1 8k --+               R_dac2 75k -+          R_b 61.5k+                        v
+          |                           |                    |                        TSPC (CLK fall)
+     [dac_switch]               [dac_switch_small]   [dac_switch_small]                    |
+          |                           |                    |                               Q, QB
+   UP/DN (RZ, clock-low half)  UP/DN (RZ)            Q held a period,                      |
+          ^                           ^              break-before-make      DOUT <---------+
+          +-------------+-------------+--------------------+                               |
+                        |                                                                  |
+                     rz_gates  <---- delayed inverted clock (clkbuf) <---------------------+
+```
+
+## Results
+
+The figures below are from the sign-off run (`make test`) of this revision. Each names its bench, the corner that sets it and the netlist kind. Every block is still a schematic, and nothing is drawn yet.
+
+<!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
+| Row | Bench figure | Worst figure and corner | Netlist | Status |
+|---|---|---|---|---|
+| dc_mean_typical | loop.mean | 0.24 FS (at least 0.23, at most 0.27) at tt | schematic | met |
+| dc_mean | loop.mean | 0.225 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.225 to 0.24, 1 outside | schematic | missed |
+| supply_power | loop.power_mw | 2.39176 mW (at most 7.2) at tt | schematic | met |
+| sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model and the Tcl sinc3 measurement are not written yet |
+| noise | noise.vn_nv | 40.25401 nV/rtHz (at most 45) at ss_hot; 4 values from 31.537 to 40.254 | schematic | met |
+| model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, so nothing compares it with the transistors |
+| comparator_delay | comparator.delay_ns | 0.67279 ns (at most 3) at ss_cold; 4 values from 0.31386 to 0.67279 | schematic | met |
+| ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic | met |
+| ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic | met |
+| ota1_pm | ota1.pm_deg | 59.9092 deg (at least 55) at ff_cold; 4 values from 59.909 to 71.483 | schematic | met |
+| offset | offset.vos_mv | 1.894636 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.857 to 1.8946 | schematic | met |
+| ota1_cm_pm | ota1.cm_pm_deg | 61.4834 deg (at least 45) at ss_cold; 4 values from 61.483 to 66.809 | schematic | met |
+| ota2_pm | ota2.pm_deg | 85.3988 deg (at least 55) at ff_cold; 4 values from 85.399 to 94.996 | schematic | met |
+| ota2_cm_pm | ota2.cm_pm_deg | 60.299 deg (at least 45) at ff_cold; 4 values from 60.299 to 66.549 | schematic | met |
+| startup | startup.settle_us | 1.52344 us (at most 2) at ff_cold; 4 values from 0.69531 to 1.5234 | schematic | met |
+| startup_mean | startup.mean | 0.235 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.235 to 0.24 | schematic | met |
+| startup_cm | startup.cm_error_mv | 46.1444 mV (at most 60) at ss_cold; 4 values from 7.8972 to 46.144 | schematic | met |
+| eld_residual | pulse.eld_residual | 0.0945185 (at least 0, at most 0.6) at ff_cold; 4 values from 0.094519 to 0.3429 | schematic | met |
+| rz_delay | timing.d_ns | 0.7969 ns (at most 1.25) at ss_cold; 4 values from 0.4387 to 0.7969 | schematic | met |
+| rz_margin | timing.dclk_margin_ps | 65.7 ps (at least 50) at ff_cold; 4 values from 65.7 to 120.6 | schematic | met |
+| direct_bbm | timing.bbm_ps | 128.5 ps (at least 0) at ff_cold; 4 values from 128.5 to 265.7 | schematic | met |
+
+Verdict of the run: FAIL.
+<!-- end of results -->
+
+Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| INP, INN | input | common mode 0.90 V, full scale 0.5 V differential, 7 kohm on chip per side; drive through 1 kohm per side |
+| VREFP, VREFN | input | 1.40 V and 0.40 V, may be present before VDD |
+| IBIAS | input | 10 uA sourced into the bias diode |
+| CLK | input | 64 MHz, 50 % duty |
+| DOUT | output | bitstream, high for +1, changes after the falling clock edge; drives 50 fF |
+
+The full scale is proportional to the clock's low time, so a duty-cycle error of 1 % moves it by 2 %. The DAC switches are kept small because the charge left on their node between pulses reaches the integrator with the next pulse.
+
+## Using the project
+
+You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice and the sign-off tool `signoff`, which the project relies on for every check. `make` writes the cell netlists from the schematics and simulates the whole modulator at the typical corner, printing its bitstream mean and supply power. `make test` runs what CI runs: `signoff run` on `signoff/hohsigmadelta.toml` at every corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics and symbols |
+| src | SPICE levels above the leaves: integrators, loop filter, loop core, top level |
+| benches | ngspice testbenches |
+| signoff | sign-off configuration, the specification's limits and the list of open items |
+| doc | design review and design notes |
+| tests | planted faults |

@@ -1,0 +1,49 @@
+# Design notes
+
+Each entry is a failure met while the first transistor cut of hohsigmadelta was brought up, with its cause and the fix that is now in the design.
+
+## Loop and coefficients
+
+**Integrator lag left the excess-loop-delay compensation short.** The OTAs in their integrators measured 1.50 ns (OTA1) and 0.88 ns (OTA2) of closed-loop lag at tt, and up to 1.86 ns and 1.10 ns at ss_hot (ota1 and ota2 benches, `lag_ns`). The plan's coefficients cover only the pulse delay d, and a behavioural loop script used during design (ideal blocks with these lags as first-order delays on the integrator outputs, 8192 bits, five tones near 100 kHz, kept outside the project) gave 64 dB at ff_cold with k0 = 0.25. The direct-path weight was raised to k0 = 0.65 (R_b from 160 kohm to 61.5 kohm), and k1 = 2 and k2 = 3.57 were kept. The pulse bench now measures the sampled pulse response of the assembled transistors, and its residual lies between 0.09 (ff_cold) and 0.34 (ss corners), which is where the same behavioural loop gives its best SNDR (about 69 dB at the worst corner). The sndr row on the real-number model, still pending, is the check that counts. OTA2 was made a cell of its own with small input devices for the same reason.
+
+**DAC2 and the direct path charged the integrator from the floating switch node.** Both first used the DAC1 switch cell (PMOS W = 60 um). Between RZ pulses the switch node floats, and the charge left on its 40 fF (junction plus gate overlap) reaches the virtual ground through the DAC resistor. For the 75 kohm DAC2 that charge was 38 % of the pulse, so k2 acted as about 5 instead of 3.57 and the pulse bench showed samples 2 and 3 about 37 mV high. DAC2 and the direct path now use `dac_switch_small` (PMOS W = 2 um, NMOS W = 1 um, about 2 kohm), and R_dac2 was cut to 73 kohm so that the branch stays at 75 kohm.
+
+**The same charge set the full scale of DAC1 about 4 % high.** With PMOS W = 60 um and NMOS W = 20 um switches, the switch-node charge added about 20 fC to each 0.49 pC pulse (`loop.qdac_pc` = 0.508 pC at tt), and the mean for a 0.25 FS input read 0.225 to 0.240 over the corners. The input resistor plus the source still equals the DAC branch, so the switches were made smaller instead (PMOS W = 20 um, NMOS W = 8 um). Their resistance, 187 ohm at tt, moves by about 0.7 % of the branch over the corners, and R_dac1 was cut to 7.81 kohm to keep the branch at 8 kohm. The loop bench now gives `qdac_pc` = 0.490 pC at tt and means of 0.245 to 0.255 at the four corners.
+
+**The loop bench's reset state kicked the integrators at ff_cold.** The first bench forced both integrator outputs to 0.9 V in the operating point while the DC input and an RZ pulse were already flowing, so the OTAs started from railed internal nodes. At ff_cold integrator 1 still sat at -0.89 V after the 50 settling cycles, and the 400-bit mean read 0.23. The bench now starts with the clock high and the input at zero, which leaves both integrators empty without any forcing, and the input steps to 0.25 FS at 10 ns.
+
+## OTAs
+
+**OTA1's noise was 44.7 nV/rtHz at ss_hot with 200 um2 input devices.** Flicker noise of the input pair was the largest term. The devices were doubled to 400 um2 each (W/L = 200/2), which gives 40.3 nV/rtHz at ss_hot. The larger gate capacitance costs some bandwidth, and OTA1's unity-gain frequency is 112 MHz at ss_hot.
+
+**CMFB mirrored into all first-stage loads had 3 degrees of margin.** The mirror node's pole sat near 30 MHz behind the large load gates. The load was split into a fixed part and a controlled part.
+
+**The split load latched with its outputs at VDD at the ss corners.** A high CMI lifted the CMFB tail, so the PMOS control could no longer turn on. The CMFB now bleeds current from the first-stage outputs: the fixed PMOS loads carry a few microamperes more than half the tail, and the reference side of the CMFB pair takes the excess. Outputs stuck high turn the bleed off, so there is no latched state. The loads must stay above half the tail current at every corner.
+
+**A nulling resistor of 1.3 kohm and more pushed the crossover past 300 MHz.** The loop gain flattened above 60 MHz and the phase margin fell to 14 to 28 degrees at ss_cold, where res_high_po is high. The resistor is now about 970 ohm.
+
+**OTA2's CM loop inside integrator 2 had an open-loop pole in the right half-plane.** An inner positive CM loop through C2 and the tail's output resistance had a gain above one with Cc at 0.25 pF and a short-channel tail. The mirrors were lengthened to L = 2, the pair widened and Cc raised to 0.59 pF. After the tail change the stage latched once more, because the tail exceeded the fixed load, and the load current was centred again with a 30 uA CMFB tail.
+
+**Zero-volt probes inside the integrators.** The first integrators carried zero-volt sources as loop-break probes, which are ideal elements inside the IP. The amplifier outputs and the CM sense node are now ports of the integrators, the loop filter joins each pair, and the ota1 and ota2 testbenches place their probes between them.
+
+## Comparator and timing
+
+**The comparator repeated its last decision at 5 mV.** The NAND latch hung directly on the StrongARM's internal nodes loaded them by a different amount in each latch state. Inverters now sit between the StrongARM and the latch.
+
+**The first CKD was in phase with CLK.** The delay chain had an odd number of inversions. The count is now even.
+
+**A plain inverter chain for CKD gave -120 ps of margin at tt.** It could not follow the flip-flop's PMOS stacks over corners. CKD is now taken from a replica of the flip-flop's second and third stages and Q driver on CKT, so the margin moves only between 66 ps (ff_cold) and 121 ps (ss_hot).
+
+**The TSPC flip-flop glitched with D held high.** Charge stored between the stacked PMOS reached the internal node Z at each falling edge, up to 44 % of VDD. The clocked PMOS of the third stage was moved to the rail, which leaves under 50 mV on Q.
+
+**The RZ pulse came out 96 ps too wide.** A PMOS-stacked third stage in the CKD replica delayed the falling edge more than the rising one. It became a plain inverter, and the margin stages keep a 2:1 ratio with one weak stage (a 3:1 ratio gave -52 ps of margin at ss_cold).
+
+## Testbenches
+
+**Forcing Q by an initial condition fought the flip-flop.** `.ic` on Q drew 343 uA in the operating point. Only the SR latch is set now.
+
+**The pulse bench saturated its open-loop integrators.** With the integrators forced while an RZ pulse flowed at t = 0, the OTAs started from railed internal nodes and both integrators ran into the rails. The bench now starts with the clock high, so no pulse flows in the operating point, and uses the pattern +1 -1 -1 +1, which keeps both states centred with the loop open.
+
+**ngspice's `linearize` changes the current plot.** Vectors made before it, such as the supply voltage, are not visible afterwards, so the loop and startup benches print every figure that needs them before they resample DOUT.
+
+**Simulations stopped with "timestep too small" at the clock's falling breakpoint.** Clock, input and data breakpoints lay close together. The comparator and timing decks cap the step at 10 ps.
