@@ -26,32 +26,32 @@ The figures below are from the sign-off run (`make test`) of this revision. Each
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
 |---|---|---|---|---|
-| dc_mean_typical | loop.mean | 0.24 FS (at least 0.23, at most 0.27) at tt | schematic | met |
-| dc_mean | loop.mean | 0.225 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.225 to 0.24, 1 outside | schematic | missed |
-| supply_power | loop.power_mw | 2.39176 mW (at most 7.2) at tt | schematic | met |
+| dc_mean_typical | loop.mean | 0.25 FS (at least 0.23, at most 0.27) at tt | schematic | met |
+| dc_mean | loop.mean | 0.245 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.245 to 0.255 | schematic | met |
+| supply_power | loop.power_mw | 2.38077 mW (at most 7.2) at tt | schematic | met |
 | sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model and the Tcl sinc3 measurement are not written yet |
-| noise | noise.vn_nv | 40.25401 nV/rtHz (at most 45) at ss_hot; 4 values from 31.537 to 40.254 | schematic | met |
-| model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, so nothing compares it with the transistors |
+| noise | noise.vn_nv | 40.25395 nV/rtHz (at most 45) at ss_hot; 4 values from 31.602 to 40.254 | schematic | met |
+| model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, and agreement will be judged on raw bits over a record longer than 400 bits |
 | comparator_delay | comparator.delay_ns | 0.67279 ns (at most 3) at ss_cold; 4 values from 0.31386 to 0.67279 | schematic | met |
 | ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic | met |
 | ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic | met |
-| ota1_pm | ota1.pm_deg | 59.9092 deg (at least 55) at ff_cold; 4 values from 59.909 to 71.483 | schematic | met |
-| offset | offset.vos_mv | 1.894636 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.857 to 1.8946 | schematic | met |
-| ota1_cm_pm | ota1.cm_pm_deg | 61.4834 deg (at least 45) at ss_cold; 4 values from 61.483 to 66.809 | schematic | met |
+| ota1_pm | ota1.pm_deg | 59.7858 deg (at least 55) at ff_cold; 4 values from 59.786 to 71.403 | schematic | met |
+| offset | offset.vos_mv | 1.893145 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.8709 to 1.8931 | schematic | met |
+| ota1_cm_pm | ota1.cm_pm_deg | 61.4659 deg (at least 45) at ss_cold; 4 values from 61.466 to 66.798 | schematic | met |
 | ota2_pm | ota2.pm_deg | 85.3988 deg (at least 55) at ff_cold; 4 values from 85.399 to 94.996 | schematic | met |
-| ota2_cm_pm | ota2.cm_pm_deg | 60.299 deg (at least 45) at ff_cold; 4 values from 60.299 to 66.549 | schematic | met |
-| startup | startup.settle_us | 1.52344 us (at most 2) at ff_cold; 4 values from 0.69531 to 1.5234 | schematic | met |
-| startup_mean | startup.mean | 0.235 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.235 to 0.24 | schematic | met |
-| startup_cm | startup.cm_error_mv | 46.1444 mV (at most 60) at ss_cold; 4 values from 7.8972 to 46.144 | schematic | met |
-| eld_residual | pulse.eld_residual | 0.0945185 (at least 0, at most 0.6) at ff_cold; 4 values from 0.094519 to 0.3429 | schematic | met |
-| rz_delay | timing.d_ns | 0.7969 ns (at most 1.25) at ss_cold; 4 values from 0.4387 to 0.7969 | schematic | met |
+| ota2_cm_pm | ota2.cm_pm_deg | 60.2987 deg (at least 45) at ff_cold; 4 values from 60.299 to 66.548 | schematic | met |
+| startup | startup.settle_us | 1.61719 us (at most 2) at ff_cold; 4 values from 0.47656 to 1.6172 | schematic | met |
+| startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic | met |
+| startup_cm | startup.cm_error_mv | 45.6215 mV (at most 60) at ss_cold; 4 values from 7.549 to 45.621 | schematic | met |
+| eld_residual | pulse.eld_residual | 0.089819 (at least 0, at most 0.6) at ff_cold; 4 values from 0.089819 to 0.34859 | schematic | met |
+| rz_delay | timing.d_ns | 0.7807 ns (at most 1.25) at ss_cold; 4 values from 0.4216 to 0.7807 | schematic | met |
 | rz_margin | timing.dclk_margin_ps | 65.7 ps (at least 50) at ff_cold; 4 values from 65.7 to 120.6 | schematic | met |
-| direct_bbm | timing.bbm_ps | 128.5 ps (at least 0) at ff_cold; 4 values from 128.5 to 265.7 | schematic | met |
+| direct_bbm | timing.bbm_ps | 78.8 ps (at least 0) at ff_cold; 4 values from 78.8 to 155.7 | schematic | met |
 
-Verdict of the run: FAIL.
+Verdict of the run: OPEN.
 <!-- end of results -->
 
-Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons.
+The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons.
 
 ## Ports
 

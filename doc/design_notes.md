@@ -40,6 +40,8 @@ Each entry is a failure met while the first transistor cut of hohsigmadelta was 
 
 ## Testbenches
 
+**The poly resistors' noise in .noise was checked once.** A lone 7 kohm res_high_po gave 10.77 nV/rtHz in `.noise` at 27 C, which is 4kTR, so the noise bench counts the input and DAC resistors. The kit gives them no flicker term.
+
 **Forcing Q by an initial condition fought the flip-flop.** `.ic` on Q drew 343 uA in the operating point. Only the SR latch is set now.
 
 **The pulse bench saturated its open-loop integrators.** With the integrators forced while an RZ pulse flowed at t = 0, the OTAs started from railed internal nodes and both integrators ran into the rails. The bench now starts with the clock high, so no pulse flows in the operating point, and uses the pattern +1 -1 -1 +1, which keeps both states centred with the loop open.
