@@ -26,16 +26,15 @@ vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-* loop filter, summing network, comparator stand-in
+* loop filter, summing network, comparator
 xlf inp inn outp outn up upb dn dnb vrefp vrefn vcmref ib1 ib2 vdd 0 loop_filter
 * direct-path node at its mean level, through the switch's resistance
 vdp dps 0 0.9
-rdpp dps bp 80
-rdpn dps bn 80
+rdpp dps bp 2k
+rdpn dps bn 2k
 xsum outp outn bp bn cmpp cmpn 0 sum_network
-* stands in for the StrongARM input until that cell lands
-ccmpp cmpp 0 30f
-ccmpn cmpn 0 30f
+* comparator held in reset, its input devices loading the summing node
+xcmp 0 cmpp cmpn decp decn vdd 0 strongarm
 
 * slow noiseless servos
 * Servo 1 moves the differential input until x1 sits at the target that servo 2 sets to hold x2 at

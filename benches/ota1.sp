@@ -31,7 +31,7 @@ vupb upb 0 {vdd-dac_on*vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-* both integrators, summing network, comparator stand-in
+* both integrators, summing network, comparator
 xint1 inp inn x1p x1n a1p a1n cms1 cmi1 up upb dn dnb vrefp vrefn vcmref ib1 vdd 0 integrator1
 xint2 x1p x1n outp outn outp outn cms2 cms2 up upb dn dnb vrefp vrefn vcmref ib2 vdd 0 integrator2
 
@@ -41,12 +41,11 @@ vproben a1n x1n dc 0 ac 0
 vprobecm cms1 cmi1 dc 0 ac 0
 * direct-path node at its mean level, through the switch's resistance
 vdp dps 0 0.9
-rdpp dps bp 80
-rdpn dps bn 80
+rdpp dps bp 2k
+rdpn dps bn 2k
 xsum outp outn bp bn cmpp cmpn 0 sum_network
-* stands in for the StrongARM input until that cell lands
-ccmpp cmpp 0 30f
-ccmpn cmpn 0 30f
+* comparator held in reset, its input devices loading the summing node
+xcmp 0 cmpp cmpn decp decn vdd 0 strongarm
 
 * slow servos
 * Nothing in the integrators holds their DC state, so servo 1 moves the differential input until x1
