@@ -35,11 +35,11 @@ The figures below are from the sign-off run (`make test`) of this revision. Each
 | comparator_delay | comparator.delay_ns | 0.67279 ns (at most 3) at ss_cold; 4 values from 0.31386 to 0.67279 | schematic | met |
 | ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic | met |
 | ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic | met |
-| ota1_pm | ota1.pm_deg | 59.7858 deg (at least 55) at ff_cold; 4 values from 59.786 to 71.403 | schematic | met |
+| ota1_pm | ota1.pm_deg | 59.7859 deg (at least 55) at ff_cold; 4 values from 59.786 to 71.403 | schematic | met |
 | offset | offset.vos_mv | 1.893145 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.8709 to 1.8931 | schematic | met |
-| ota1_cm_pm | ota1.cm_pm_deg | 61.4659 deg (at least 45) at ss_cold; 4 values from 61.466 to 66.798 | schematic | met |
-| ota2_pm | ota2.pm_deg | 85.3988 deg (at least 55) at ff_cold; 4 values from 85.399 to 94.996 | schematic | met |
-| ota2_cm_pm | ota2.cm_pm_deg | 60.2987 deg (at least 45) at ff_cold; 4 values from 60.299 to 66.548 | schematic | met |
+| ota1_cm_pm | ota1.cm_pm_deg | 61.4665 deg (at least 45) at ss_cold; 4 values from 61.467 to 66.799 | schematic | met |
+| ota2_pm | ota2.pm_deg | 86.2806 deg (at least 55) at ff_cold; 4 values from 86.281 to 95.863 | schematic | met |
+| ota2_cm_pm | ota2.cm_pm_deg | 60.4313 deg (at least 45) at ff_cold; 4 values from 60.431 to 66.625 | schematic | met |
 | startup | startup.settle_us | 1.61719 us (at most 2) at ff_cold; 4 values from 0.47656 to 1.6172 | schematic | met |
 | startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic | met |
 | startup_cm | startup.cm_error_mv | 45.6215 mV (at most 60) at ss_cold; 4 values from 7.549 to 45.621 | schematic | met |
