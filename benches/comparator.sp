@@ -1,5 +1,5 @@
 * comparator delay at 5 mV
-.param vin='5m*(1+2.005/160.15)'
+.param vin=5m
 
 * supply and clock from 50 ohm
 vdd vdd 0 {vdd}
@@ -7,12 +7,11 @@ vss vss 0 0
 vclk clks 0 pulse(0 {vdd} '15.625n-50p' 100p 100p '15.625n/2-100p' 15.625n)
 rclk clks clk 50
 
-* drive the summing network for 5 mV at its outputs, sign flipping each period
+* drive both inputs of each summing side alike, so the comparator sees exactly 5 mV
+* through R_a and R_b in parallel whatever their ratio, sign flipping each period
 va ap 0 pulse('0.9-vin/2' '0.9+vin/2' '15.625n/2' 100p 100p '15.625n-100p' '2*15.625n')
 vb an 0 pulse('0.9+vin/2' '0.9-vin/2' '15.625n/2' 100p 100p '15.625n-100p' '2*15.625n')
-vbp bp 0 0.9
-vbn bn 0 0.9
-xsum ap an bp bn inp inn vss sum_network
+xsum ap an ap an inp inn vss sum_network
 
 * comparator with its flip-flop and clock buffer
 xclk clk ckc ckt ckd vdd vss clkbuf

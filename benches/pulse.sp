@@ -54,15 +54,19 @@ cda dout_a 0 50f
 cdb dout_b 0 50f
 
 .control
-save v(cip_a) v(cin_a) v(cip_b) v(cin_b)
+save v(cip_a) v(cin_a) v(cip_b) v(cin_b) v(ckc_a) v(vdd)
 tran 10p 220n 0 50p
 
-* comparator input 50 ps ahead of rising edges 11 to 13
+* comparator input at the comparator's own clock edges 11 to 13
 let tclk = 15.625e-9
 let vdiff = (v(cip_a) - v(cin_a)) - (v(cip_b) - v(cin_b))
-let t1 = 11*tclk - 50e-12
-let t2 = t1 + tclk
-let t3 = t2 + tclk
+let vhalf = v(vdd)[0]/2
+let tw = 11*tclk - 1e-9
+meas tran t1 when v(ckc_a)=vhalf rise=1 td=$&tw
+let tw = tw + tclk
+meas tran t2 when v(ckc_a)=vhalf rise=1 td=$&tw
+let tw = tw + tclk
+meas tran t3 when v(ckc_a)=vhalf rise=1 td=$&tw
 meas tran dv1 find vdiff at=$&t1
 meas tran dv2 find vdiff at=$&t2
 meas tran dv3 find vdiff at=$&t3

@@ -4,7 +4,7 @@ Each entry is a failure met while the first transistor cut of hohsigmadelta was 
 
 ## Loop and coefficients
 
-**Integrator lag left the excess-loop-delay compensation short.** The OTAs in their integrators measured 1.50 ns (OTA1) and 0.88 ns (OTA2) of closed-loop lag at tt, and up to 1.86 ns and 1.10 ns at ss_hot (ota1 and ota2 benches, `lag_ns`). The plan's coefficients cover only the pulse delay d, and a behavioural loop script used during design (ideal blocks with these lags as first-order delays on the integrator outputs, 8192 bits, five tones near 100 kHz, kept outside the project) gave 64 dB at ff_cold with k0 = 0.25. The direct-path weight was raised to k0 = 0.65 (R_b from 160 kohm to 61.5 kohm), and k1 = 2 and k2 = 3.57 were kept. The pulse bench now measures the sampled pulse response of the assembled transistors, and its residual lies between 0.09 (ff_cold) and 0.34 (ss corners), which is where the same behavioural loop gives its best SNDR (about 69 dB at the worst corner). The sndr row on the real-number model, still pending, is the check that counts. OTA2 was made a cell of its own with small input devices for the same reason.
+**Integrator lag left the excess-loop-delay compensation short.** The OTAs in their integrators measured 1.50 ns (OTA1) and 0.88 ns (OTA2) of closed-loop lag at tt, and up to 1.86 ns and 1.10 ns at ss_hot (ota1 and ota2 benches, `lag_ns`). The plan's coefficients cover only the pulse delay d, and a behavioural loop script used during design (ideal blocks with these lags as first-order delays on the integrator outputs, 8192 bits, five tones near 100 kHz, kept outside the project) gave 64 dB at ff_cold with k0 = 0.25. The direct-path weight was raised to k0 = 0.65 (R_b from 160 kohm to 61.5 kohm), and k1 = 2 and k2 = 3.57 were kept. The pulse bench now measures the sampled pulse response of the assembled transistors, sampled at the comparator's own clock edge, and its residual lies between 0.12 (ff_cold) and 0.41 (ss corners). The same behavioural loop gives 0.12 to 0.36 at its best setting (k0 = 0.5, about 69 dB at the worst corner), and the transistor loop reads about 0.15 lower in k0 than the behavioural one. The sndr row on the real-number model, still pending, is the check that counts. OTA2 was made a cell of its own with small input devices for the same reason.
 
 **DAC2 and the direct path charged the integrator from the floating switch node.** Both first used the DAC1 switch cell (PMOS W = 60 um). Between RZ pulses the switch node floats, and the charge left on its 40 fF (junction plus gate overlap) reaches the virtual ground through the DAC resistor. For the 75 kohm DAC2 that charge was 38 % of the pulse, so k2 acted as about 5 instead of 3.57 and the pulse bench showed samples 2 and 3 about 37 mV high. DAC2 and the direct path now use `dac_switch_small` (PMOS W = 2 um, NMOS W = 1 um, about 2 kohm), and R_dac2 was cut to 73 kohm so that the branch stays at 75 kohm.
 
@@ -39,6 +39,10 @@ Each entry is a failure met while the first transistor cut of hohsigmadelta was 
 **The RZ pulse came out 96 ps too wide.** A PMOS-stacked third stage in the CKD replica delayed the falling edge more than the rising one. It became a plain inverter, and the margin stages keep a 2:1 ratio with one weak stage (a 3:1 ratio gave -52 ps of margin at ss_cold).
 
 ## Testbenches
+
+**The comparator bench applied 4.9 mV instead of 5 mV after R_b changed.** Its drive was scaled for the summing divider with R_b = 160 kohm. Both inputs of each summing side are now driven alike, so the comparator sees exactly 5 mV through R_a and R_b in parallel whatever their ratio.
+
+**The pulse bench first sampled 50 ps ahead of the bench clock edge,** about 150 ps before the comparator's own clock edge. It now samples at the comparator clock (CKC) of the loop core.
 
 **The poly resistors' noise in .noise was checked once.** A lone 7 kohm res_high_po gave 10.77 nV/rtHz in `.noise` at 27 C, which is 4kTR, so the noise bench counts the input and DAC resistors. The kit gives them no flicker term.
 
