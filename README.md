@@ -32,7 +32,7 @@ The figures below are from the sign-off run (`make test`) of this revision. Each
 | sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model and the Tcl sinc3 measurement are not written yet |
 | noise | noise.vn_nv | 40.25395 nV/rtHz (at most 45) at ss_hot; 4 values from 31.602 to 40.254 | schematic | met |
 | model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, and agreement will be judged on raw bits over a record longer than 400 bits |
-| comparator_delay | comparator.delay_ns | 0.67279 ns (at most 3) at ss_cold; 4 values from 0.31386 to 0.67279 | schematic | met |
+| comparator_delay | comparator.delay_ns | 0.67129 ns (at most 3) at ss_cold; 4 values from 0.31347 to 0.67129 | schematic | met |
 | ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic | met |
 | ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic | met |
 | ota1_pm | ota1.pm_deg | 59.7859 deg (at least 55) at ff_cold; 4 values from 59.786 to 71.403 | schematic | met |
@@ -43,7 +43,7 @@ The figures below are from the sign-off run (`make test`) of this revision. Each
 | startup | startup.settle_us | 1.61719 us (at most 2) at ff_cold; 4 values from 0.47656 to 1.6172 | schematic | met |
 | startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic | met |
 | startup_cm | startup.cm_error_mv | 45.6215 mV (at most 60) at ss_cold; 4 values from 7.549 to 45.621 | schematic | met |
-| eld_residual | pulse.eld_residual | 0.089819 (at least 0, at most 0.6) at ff_cold; 4 values from 0.089819 to 0.34859 | schematic | met |
+| eld_residual | pulse.eld_residual | 0.116574 (at least 0, at most 0.6) at ff_cold; 4 values from 0.11657 to 0.40858 | schematic | met |
 | rz_delay | timing.d_ns | 0.7807 ns (at most 1.25) at ss_cold; 4 values from 0.4216 to 0.7807 | schematic | met |
 | rz_margin | timing.dclk_margin_ps | 65.7 ps (at least 50) at ff_cold; 4 values from 65.7 to 120.6 | schematic | met |
 | direct_bbm | timing.bbm_ps | 78.8 ps (at least 0) at ff_cold; 4 values from 78.8 to 155.7 | schematic | met |
