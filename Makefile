@@ -5,8 +5,11 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/hohsigmadelta.toml
 JOBS    ?= $(shell nproc)
+DRAWN   := strongarm tspc_dff rz_gates dac_switch dac_switch_small sum_network
+LAYOUT  := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist loop test readme clean
+.PHONY: all netlist layout loop test readme clean
 
 all: loop
 
@@ -18,6 +21,14 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUT)
+
+# draw each core cell with its Magic script, which writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
 # run the whole modulator at the typical corner
 loop: netlist
