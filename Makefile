@@ -9,7 +9,7 @@ DRAWN   := strongarm tspc_dff rz_gates dac_switch dac_switch_small sum_network
 LAYOUT  := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout loop test readme clean
+.PHONY: all netlist layout loop test test-measure sine crossings readme clean
 
 all: loop
 
@@ -34,8 +34,16 @@ build/layout/%.gds: layout/%.tcl
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
 
-test: netlist
+test: netlist test-measure
 	signoff run -j $(JOBS) $(CONFIG)
+
+# short tests of the SNDR measurement on synthetic bitstreams
+test-measure:
+	tclsh tests/measure_test.tcl
+
+# whole modulator with a -6 dBFS tone at tt and ss_hot, about an hour, outside CI
+sine: netlist
+	signoff sim sweeps/sine.toml sine -j 2 --out build/sine
 
 # refresh the README's table from the last sign-off run
 readme:
