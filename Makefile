@@ -4,6 +4,7 @@ CELLS   := ota ota2 bias strongarm tspc_dff rz_gates dac_switch dac_switch_small
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/hohsigmadelta.toml
+CELLCONF := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 DRAWN   := strongarm tspc_dff rz_gates dac_switch dac_switch_small sum_network
 LAYOUT  := $(DRAWN:%=build/layout/%.gds)
@@ -34,8 +35,12 @@ build/layout/%.gds: layout/%.tcl
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
 
-test: netlist test-measure
-	signoff run -j $(JOBS) $(CONFIG)
+# sign off every drawn cell on its own, then the whole design
+test: netlist layout test-measure
+	@status=0; for config in $(CELLCONF) $(CONFIG); do \
+	    echo "== signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
 
 # short tests of the SNDR measurement on synthetic bitstreams
 test-measure:
