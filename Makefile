@@ -46,8 +46,12 @@ test: netlist layout test-measure
 test-measure:
 	tclsh tests/measure_test.tcl
 
+# block benches at the crossed corners, outside CI
+crossings: netlist layout
+	signoff run -j $(JOBS) sweeps/crossings.toml --out build/crossings
+
 # whole modulator with a -6 dBFS tone at tt and ss_hot, about an hour, outside CI
-sine: netlist
+sine: netlist layout
 	signoff sim sweeps/sine.toml sine -j 2 --out build/sine
 
 # refresh the README's table from the last sign-off run

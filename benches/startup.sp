@@ -40,6 +40,8 @@ end
 echo "irefp_peak_ma = $&irefp_peak_ma"
 
 * sample both output common modes and DOUT at every rising edge
+* This clock starts low, so its rising edges lie at (k + 0.5) T, which is index 4 + 8k of the
+* T/8 grid, half a period after DOUT changes at the falling edge k T.
 let cm1 = (v(xdut.xcore.xlf.x1p) + v(xdut.xcore.xlf.x1n))/2
 let cm2 = (v(xdut.xcore.o2p) + v(xdut.xcore.o2n))/2
 let vhigh = 0.7*vsupply

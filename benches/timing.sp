@@ -37,6 +37,20 @@ r2n d2n vcm 75k
 r0p d0p vcm 63.5k
 r0n d0n vcm 63.5k
 
+* wire between the blocks, as estimated in the loop core
+cwq q vss 10f
+cwqb qb vss 10f
+cwup up vss 50f
+cwupb upb vss 50f
+cwdn dn vss 50f
+cwdnb dnb vss 50f
+cwngp dngp vss 10f
+cwpgp dpgp vss 10f
+cwngn dngn vss 10f
+cwpgn dpgn vss 10f
+cwd0p d0p vss 15f
+cwd0n d0n vss 15f
+
 * load Q with the DOUT buffer and the comparator with flip-flop inputs, on their own supply
 xlqp ql q vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlqn ql q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -181,6 +181,28 @@ C {devices/lab_pin.sym} 1040 1030 0 1 {name=l_CWT_M sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1460 1000 0 0 {name=CWD m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1460 970 0 1 {name=l_CWD_P sig_type=std_logic lab=CKD}
 C {devices/lab_pin.sym} 1460 1030 0 1 {name=l_CWD_M sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1160 0 0 {name=MPLQ W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l_MPLQ_D sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1160 0 0 {name=l_MPLQ_G sig_type=std_logic lab=QR}
+C {devices/lab_pin.sym} 220 1190 0 1 {name=l_MPLQ_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 1160 0 1 {name=l_MPLQ_B sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1160 0 0 {name=MNLQ W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 640 1130 0 1 {name=l_MNLQ_D sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 1160 0 0 {name=l_MNLQ_G sig_type=std_logic lab=QR}
+C {devices/lab_pin.sym} 640 1190 0 1 {name=l_MNLQ_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1160 0 1 {name=l_MNLQ_B sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1040 1160 0 0 {name=CWQR m=1 value=7f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1040 1130 0 1 {name=l_CWQR_P sig_type=std_logic lab=QR}
+C {devices/lab_pin.sym} 1040 1190 0 1 {name=l_CWQR_M sig_type=std_logic lab=VSS}
+T {replica of the Q load, half the PMOS gates that Q drives} 260 1205 0 0 0.15 0.15 {}
+T {replica of the Q load, half the NMOS gates that Q drives} 680 1205 0 0 0.15 0.15 {}
+T {half the wire on Q} 1100 1205 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 40 -200 0 0 {name=p1 lab=CLK}
 C {devices/opin.sym} 40 -170 0 0 {name=p2 lab=CKC}
 C {devices/opin.sym} 40 -140 0 0 {name=p3 lab=CKT}
@@ -199,7 +221,7 @@ T {replica of MP3, data held at 1} 1520 405 0 0 0.15 0.15 {}
 T {replica of MN3} 260 565 0 0 0.15 0.15 {}
 T {replica third stage, same load on YR} 680 565 0 0 0.15 0.15 {}
 T {replica of MN4} 1100 565 0 0 0.15 0.15 {}
-T {Q driver replica, half size for its lighter load} 1520 565 0 0 0.15 0.15 {}
+T {Q driver replica, half size, with half of the load on Q} 1520 565 0 0 0.15 0.15 {}
 T {Q driver replica, 2:1} 260 725 0 0 0.15 0.15 {}
 T {margin stage, QB skew plus 50 ps at ff_cold} 680 725 0 0 0.15 0.15 {}
 T {margin stage, 2:1} 1100 725 0 0 0.15 0.15 {}

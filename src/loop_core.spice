@@ -34,4 +34,13 @@ cw_dirp DIRP VSS 15f
 cw_dirn DIRN VSS 15f
 cw_q Q VSS 10f
 cw_qb QB VSS 10f
+* RZ gate outputs run to the DAC1 and DAC2 switches of both integrators
+cw_up UP VSS 50f
+cw_upb UPB VSS 50f
+cw_dn DN VSS 50f
+cw_dnb DNB VSS 50f
+cw_dngp DNGP VSS 10f
+cw_dpgp DPGP VSS 10f
+cw_dngn DNGN VSS 10f
+cw_dpgn DPGN VSS 10f
 .ends loop_core
