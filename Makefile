@@ -49,6 +49,7 @@ test-measure:
 # block benches at the crossed corners, outside CI
 crossings: netlist layout
 	signoff run -j $(JOBS) sweeps/crossings.toml --out build/crossings
+	signoff run -j $(JOBS) sweeps/mismatch.toml --out build/mismatch
 
 # whole modulator with a -6 dBFS tone at tt and ss_hot, about an hour, outside CI
 sine: netlist layout

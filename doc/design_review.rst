@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hohsigmadelta was reviewed before design work by reviewers who had no part in it and who saw only the requirements and the plan. They worked concrete cases by hand and with behavioural loop scripts, and reported only faults they could show. A second reading of the plan and the specification added three cases (11 to 13 below), which were checked here against the first transistor cut. The table keeps each failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures come from ``signoff run signoff/hohsigmadelta.toml`` unless a row names another run.
+The plan of hohsigmadelta was reviewed before design work by reviewers who had no part in it and who saw only the requirements and the plan. They worked concrete cases by hand and with behavioural loop scripts, and reported only faults they could show. A second reading of the plan and the specification added three cases (11 to 13 below), which were checked here against the first transistor cut. A review of the model, measurement and decimator plan added cases 14 to 18, and the review of the first transistor cut added case 19. The table keeps each failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures come from ``signoff run signoff/hohsigmadelta.toml`` unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -77,5 +77,35 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - dead part with all rows met
      - The ``startup`` bench runs on after settling. It prints the distance of both OTA output common modes from 0.90 V and the mean of 400 bits taken after start-up.
      - startup, startup_cm and startup_mean rows at every corner.
+   * - 14
+     - The model's direct-path weight taken from the DC resistor ratio does not stand for the loop, which acts about 0.15 lower in k0. A 10 % band on each pulse sample cannot see that, and lets the step h3 - h2 be 70 % wrong.
+     - costs the sndr row
+     - The model takes k0 from a transient of the summing network, direct-path switch and comparator input sampled at the comparator clock, and its pulse response is held to the ``pulse`` bench by the residual (within 0.05), the step h3 - h2 and h1 (each within 5 %). Its SNDR at k0 - 0.1 and k0 + 0.1 is recorded.
+     - pending with the model (``model`` on the pending list); the ``pulse`` bench holds the transistors' side today.
+   * - 15
+     - An 800-bit raw mean carries the change of x1 over its window divided by its length, up to 0.0075 FS, and the model and the transistors lose step in the settling cycles, so two correct runs can differ by 0.013 to 0.015 FS against a 0.01 limit.
+     - costs a check
+     - Each run's window starts at decision 51 and ends at the first decision from 850 on where x1 is back within 1.5 units of its start value. A run whose x1 does not return within 100 more decisions prints no figure, and the bench prints the change of x1 over the window beside each mean.
+     - model_agreement row, pending with the model.
+   * - 16
+     - A bitstream cut at a frame boundary keeps a coherent tone (16384 bits cut to 8192 leave the tone at bin 13), so a measurement that only reads the bits prints a normal SNDR.
+     - costs a check
+     - The bitstream file carries a header with its bit count and tone bin and an end line, and ``model/measure.tcl`` refuses any other count.
+     - ``tests/measure_test.tcl`` (run by ``make test``): a stream truncated at a frame boundary, a garbled one and a missing file each fail.
+   * - 17
+     - Synthetic streams built from seeded noise have no SNDR known to 0.5 dB, because one record's in-band power scatters by 0.37 dB and the sinc3 droop reads f^4-shaped noise 0.3 dB low.
+     - costs a check
+     - Known answers come from an exact second in-band tone at -50 dBc and -60 dBc on the quantization floor of an ideal second-order modulator, and the measurement divides the residual spectrum by the sinc3 response before it integrates.
+     - ``tests/measure_test.tcl``: both known answers within 0.3 dB (a second case at bin 121 catches a missing droop correction), inverted bits, a wrong tone bin, the tone level of -6 and -12 dBFS streams.
+   * - 18
+     - With CORNERS = slow fast the stock flow reads SLOW_LIB_FILES and FAST_LIB_FILES, which the sky130hd platform does not set, and the platform has no derate file. A comb on a divided clock mixes the corners' latencies.
+     - costs the logic rows
+     - The flow configuration sets both library lists and a hold margin, the SDC sets a 5 % early and late derate, and the combs run on a clock enable of the one 64 MHz clock.
+     - decimator rows, pending with the decimator.
+   * - 19
+     - The whole modulator on transistors read 66.3 dB at tt and 64.6 dB at ss_hot in a noiseless tone run, with the second harmonic at -77 and -70 dBc. The DAC switch nodes, floating between pulses, were suspected of a charge that depends on the bit before.
+     - costs the sndr row
+     - The transition-charge bench shows no such charge: its product term is at most 0.003 % of a pulse at the four corners. The shortfall was the simulator's tolerance. With reltol = 1e-4 the same circuit reads 71.5 dB at ss_hot with HD2 at -89 dBc (4096 bits), against 65.5 dB and -71 dBc at the default 1e-3. Discrete-time loops on the sampled pulse responses showed that a smaller k0 costs ff_cold 4 dB, so k0 stays at 0.65. The design notes keep the three attempts.
+     - ``transition`` bench (dac_isi row) at every corner; ``make sine`` at tt and ss_hot at reltol = 1e-4; the sndr row on the model, pending.
 
 No fault was reported in the timing within a period, the common-mode currents, the offset and power budgets, the passive area, overload recovery or the aliasing of the sinc3 decimator.

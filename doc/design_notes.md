@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first transistor cut of hohsigmadelta was brought up, with its cause and the fix that is now in the design.
+Each entry is a failure met while hohsigmadelta was brought up, with its cause and the fix that is now in the design. The first sections cover the first transistor cut, and the last ones the SNDR repair and the drawn core.
 
 ## Loop and coefficients
 
@@ -52,4 +52,20 @@ Each entry is a failure met while the first transistor cut of hohsigmadelta was 
 
 **ngspice's `linearize` changes the current plot.** Vectors made before it, such as the supply voltage, are not visible afterwards, so the loop and startup benches print every figure that needs them before they resample DOUT.
 
+**The startup bench was thought to sample DOUT at the falling clock edge.** Its clock starts low, unlike the loop bench's, so its rising edges lie at (k + 0.5) T. A waveform of the bench at tt shows DOUT changing 0.03 T after each falling edge and the samples taken half a period later, at the rising edges. The sampling was kept, and a comment in the bench now says where its edges lie.
+
 **Simulations stopped with "timestep too small" at the clock's falling breakpoint.** Clock, input and data breakpoints lay close together. The comparator and timing decks cap the step at 10 ps.
+
+## SNDR on transistors
+
+**The whole modulator read 66.3 dB at tt and 64.6 dB at ss_hot, with a second harmonic near -70 dBc.** Those figures came from the first cut's own tone runs at ngspice's default tolerance. Three attempts found the cause.
+
+1. The DAC charge was suspected first, because each DAC switch node floats between pulses. The transition-charge bench (`transition`) opens the loop at the flip-flop, drives the bits -1 +1 +1 -1 over and over, and integrates the differential current through R_dac1, R_dac2 and R_b over each period from k + 0.5 to k + 1.5. It splits the charge as c0 + c1 y[k] + c2 y[k-1] + c3 y[k] y[k-1]. Only c3 is a nonlinearity, because no linear filter of the bits gives it. DAC1 and DAC2 give c3 of 0.0002 % to 0.003 % of the pulse at the four corners. At ss_hot, DAC1 loses 0.027 % after a change of bit in both directions alike, which is linear. The switch node is pulled to the virtual ground through R_dac within about 0.3 ns, so every pulse already starts from the same state, and the DAC was left as it was. The bench stays as the dac_isi row (at most 0.02 %).
+2. The direct-path weight was suspected next. The pulse bench was extended to 16 samples (a scratch copy outside the project), and the sampled responses of the four corners were run as discrete-time loops, five tones near 100 kHz at -6 dBFS, measured by `model/measure.tcl`. With k0 = 0.65 they give 69.8 dB (tt), 68.2 dB (ss_hot), 67.9 dB (ss_cold) and 69.1 dB (ff_cold). Lowering k0 by 0.1 to 0.3 moves ss_hot by under 1 dB but costs ff_cold 4 dB at -0.1 and 7 dB at -0.2, because the fast corner's integrators carry the smallest share of the direct path. k0 was kept at 0.65.
+3. The simulator was suspected last, because the linear loops sat 3 dB above the transistors and a fully differential loop with no mismatch gave a second harmonic. The same circuit, tone and record (4096 bits, tone at bin 7, 109.375 kHz) gave 67.6 dB at tt and 65.5 dB at ss_hot with the default reltol of 1e-3, with HD2 at -74 and -71 dBc. At ss_hot with reltol = 1e-4 it gave 71.5 dB, with HD2 at -89 dBc and HD3 at -79 dBc. A likely mechanism, not checked further, is that ngspice's relative tolerance scales with each node's voltage, so the mirror-image UP and DN pulses are integrated with unequal errors. The tone run (`make sine`) is therefore simulated at reltol = 1e-4, and takes about twice as long.
+
+## Drawn core
+
+**The RZ gates opened 43 ps after Q settled at ff_cold, against 50 ps.** Drawing the flip-flop and the RZ gates added wire on Q, and the schematic's wire estimates inside rz_gates had stood for the wires between blocks. Those estimates now sit in the loop core and in the timing bench, and CKD's replica of the flip-flop drove only 2 fF where Q drives about 30 fF. The replica now carries half of Q's gate load (PMOS 2.5 um and NMOS 4 um of gates) and half its wire (7 fF). The margin is 92.5 ps at ff_cold and 155 ps at ss_cold, and the pulse delay d grew by 50 ps to 130 ps (rz_delay at most 0.91 ns).
+
+**The StrongARM's first floorplan gave 0.935 ns at ss_cold.** The buffers sat above the core, and the long X and first-buffer wires added 0.26 ns to the schematic's 0.67 ns. The first inverter of each chain now sits in the latch rows beside the cross-coupled pair, which gives 0.896 ns extracted.
