@@ -8,9 +8,10 @@ CELLCONF := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 DRAWN   := strongarm tspc_dff rz_gates dac_switch dac_switch_small sum_network
 LAYOUT  := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout loop test test-measure sine crossings readme clean
+.PHONY: all netlist layout pictures loop test test-measure sine crossings readme clean
 
 all: loop
 
@@ -30,6 +31,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+# render each drawn cell for the documents
+pictures: layout
+	$(PYTHON_EXE) scripts/render_layout.py $(DRAWN)
 
 # run the whole modulator at the typical corner
 loop: netlist

@@ -52,7 +52,12 @@ proc row_netlists {path} {
             puts stderr "results: cannot parse '$line' in $path"
             exit 1
         }
-        dict lappend kinds [lindex $fields 0] [lindex $fields 4]
+        # name a drawn block's netlist as the project does
+        set kind [lindex $fields 4]
+        if {$kind eq "layout"} {
+            set kind extracted
+        }
+        dict lappend kinds [lindex $fields 0] $kind
     }
     return $kinds
 }

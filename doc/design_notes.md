@@ -62,7 +62,7 @@ Each entry is a failure met while hohsigmadelta was brought up, with its cause a
 
 1. The DAC charge was suspected first, because each DAC switch node floats between pulses. The transition-charge bench (`transition`) opens the loop at the flip-flop, drives the bits -1 +1 +1 -1 over and over, and integrates the differential current through R_dac1, R_dac2 and R_b over each period from k + 0.5 to k + 1.5. It splits the charge as c0 + c1 y[k] + c2 y[k-1] + c3 y[k] y[k-1]. Only c3 is a nonlinearity, because no linear filter of the bits gives it. DAC1 and DAC2 give c3 of 0.0002 % to 0.003 % of the pulse at the four corners. At ss_hot, DAC1 loses 0.027 % after a change of bit in both directions alike, which is linear. The switch node is pulled to the virtual ground through R_dac within about 0.3 ns, so every pulse already starts from the same state, and the DAC was left as it was. The bench stays as the dac_isi row (at most 0.02 %).
 2. The direct-path weight was suspected next. The pulse bench was extended to 16 samples (a scratch copy outside the project), and the sampled responses of the four corners were run as discrete-time loops, five tones near 100 kHz at -6 dBFS, measured by `model/measure.tcl`. With k0 = 0.65 they give 69.8 dB (tt), 68.2 dB (ss_hot), 67.9 dB (ss_cold) and 69.1 dB (ff_cold). Lowering k0 by 0.1 to 0.3 moves ss_hot by under 1 dB but costs ff_cold 4 dB at -0.1 and 7 dB at -0.2, because the fast corner's integrators carry the smallest share of the direct path. k0 was kept at 0.65.
-3. The simulator was suspected last, because the linear loops sat 3 dB above the transistors and a fully differential loop with no mismatch gave a second harmonic. The same circuit, tone and record (4096 bits, tone at bin 7, 109.375 kHz) gave 67.6 dB at tt and 65.5 dB at ss_hot with the default reltol of 1e-3, with HD2 at -74 and -71 dBc. At ss_hot with reltol = 1e-4 it gave 71.5 dB, with HD2 at -89 dBc and HD3 at -79 dBc. A likely mechanism, not checked further, is that ngspice's relative tolerance scales with each node's voltage, so the mirror-image UP and DN pulses are integrated with unequal errors. The tone run (`make sine`) is therefore simulated at reltol = 1e-4, and takes about twice as long.
+3. The simulator was suspected last, because the linear loops sat 3 dB above the transistors and a fully differential loop with no mismatch gave a second harmonic. The same circuit, tone and record (4096 bits, tone at bin 7, 109.375 kHz) gave 67.6 dB at tt and 65.5 dB at ss_hot with the default reltol of 1e-3, with HD2 at -74 and -71 dBc. With reltol = 1e-4 it gave 68.1 dB at tt (HD2 -88 dBc, HD3 -74 dBc) and 71.5 dB at ss_hot (HD2 -89 dBc, HD3 -79 dBc). The tt figure lies within the spread of single tones that the discrete-time loop shows (69.8 dB averaged over five tones, 68.1 dB for the lowest). A likely mechanism, not checked further, is that ngspice's relative tolerance scales with each node's voltage, so the mirror-image UP and DN pulses are integrated with unequal errors. The tone run (`make sine`) is therefore simulated at reltol = 1e-4, and takes about twice as long.
 
 ## Drawn core
 
