@@ -21,7 +21,7 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ## Results
 
-The figures below are from the sign-off run (`make test`) of this revision. Each names its bench, the corner that sets it and the netlist kind. Every block is still a schematic, and nothing is drawn yet.
+The figures below are from the sign-off run (`make test`) of this revision. Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
@@ -53,6 +53,19 @@ Verdict of the run: OPEN.
 
 The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons.
 
+## Drawn core
+
+| Cell | Size (um) | Own row | Picture |
+|---|---|---|---|
+| strongarm | 13.45 x 19.71 | delay at 5 mV, at most 3.0 ns | doc/img/layout_strongarm.png |
+| tspc_dff | 9.55 x 9.95 | clock-to-Q, at most 0.4 ns | doc/img/layout_tspc_dff.png |
+| rz_gates | 25.0 x 11.65 | break-before-make dead time, at least 40 ps | doc/img/layout_rz_gates.png |
+| dac_switch | 3.4 x 17.49 | on-resistance, at most 350 ohm | doc/img/layout_dac_switch.png |
+| dac_switch_small | 2.8 x 6.49 | on-resistance, at most 3.5 kohm | doc/img/layout_dac_switch_small.png |
+| sum_network | 9.51 x 67.37 | direct-path weight k0 within 5 % of 0.6515 | doc/img/layout_sum_network.png |
+
+Each cell is drawn by a short Magic script in `layout/` with the PDK's device generators and hand-drawn wiring, and has its own configuration `signoff/CELL.toml` (DRC, LVS, extraction and its own row at tt and two extreme corners). The StrongARM's input pair, latch pairs and reset devices are mirrored about the cell's axis with dummies at the ends, the summing network's four resistors lie in one array between two dummies, and each DAC switch cell is mirrored between its P and N sides. The wires between blocks are still estimates in `src/loop_core.spice`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -68,13 +81,17 @@ The full scale is proportional to the clock's low time, so a duty-cycle error of
 
 ## Using the project
 
-You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice and the sign-off tool `signoff`, which the project relies on for every check. `make` writes the cell netlists from the schematics and simulates the whole modulator at the typical corner, printing its bitstream mean and supply power. `make test` runs what CI runs: `signoff run` on `signoff/hohsigmadelta.toml` at every corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout and the sign-off tool `signoff`, which the project relies on for every check. `make` writes the cell netlists from the schematics and simulates the whole modulator at the typical corner, printing its bitstream mean and supply power. `make test` runs what CI runs: the short tests of the SNDR measurement, then `signoff run` on each drawn cell's configuration and on `signoff/hohsigmadelta.toml` at every corner. `make layout` writes the GDS of the drawn cells into `build/layout`, and `make pictures` renders them. Two longer runs stay outside CI, and their results are recorded in `doc/corners.md`: `make sine` runs the whole modulator with a -6 dBFS tone over 8192 bits at tt and ss_hot (about three hours at reltol = 1e-4), and `make crossings` runs the block benches at the crossed corners and the mismatch samples at the extreme corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics and symbols |
 | src | SPICE levels above the leaves: integrators, loop filter, loop core, top level |
 | benches | ngspice testbenches |
-| signoff | sign-off configuration, the specification's limits and the list of open items |
-| doc | design review and design notes |
-| tests | planted faults |
+| layout | Magic scripts of the drawn cells |
+| model | SNDR measurement of a bitstream (sinc3 decimation and sine fit) |
+| signoff | sign-off configurations, the specification's limits and the list of open items |
+| scripts | the README's results table and the layout pictures |
+| sweeps | configurations of the runs outside CI: the tone run, the crossed corners and the mismatch runs |
+| doc | design review, design notes, corner runs and layout pictures |
+| tests | tests of the SNDR measurement and planted faults |
