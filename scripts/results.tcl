@@ -62,6 +62,38 @@ proc row_netlists {path} {
     return $kinds
 }
 
+# map each bench to its deck, and list the cells drawn with a layout
+proc config_decks {paths} {
+    set decks [dict create]
+    set drawn {}
+    foreach path $paths {
+        set section ""
+        set name ""
+        foreach line [split [read_file $path] "\n"] {
+            if {[regexp {^\s*\[\[(\w+)\]\]} $line -> section]} {
+                set name ""
+            } elseif {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
+                set name $value
+            } elseif {$section eq "bench" && [regexp {^\s*deck\s*=\s*"([^"]+)"} $line -> value]} {
+                dict set decks $name $value
+            } elseif {$section eq "cell" && [regexp {^\s*layout\s*=\s*"[^"]+"} $line]} {
+                lappend drawn $name
+            }
+        }
+    }
+    return [list $decks $drawn]
+}
+
+# text of a deck with every SPICE file that it includes
+proc deck_text {path} {
+    set text [read_file $path]
+    set all $text
+    foreach {line file} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        append all "\n" [deck_text [file join [file dirname $path] $file]]
+    }
+    return $all
+}
+
 set readme ""
 if {[lindex $argv 0] eq "-readme"} {
     set readme [lindex $argv 1]
@@ -71,6 +103,7 @@ if {[llength $argv] < 2} usage
 set run [lindex $argv 0]
 set figures [spec_figures [lrange $argv 1 end]]
 set kinds [row_netlists [file join $run spec values.csv]]
+lassign [config_decks [lrange $argv 1 end]] decks drawn
 set report [json::json2dict [read_file [file join $run report.json]]]
 if {![dict exists $report checks spec items]} {
     puts stderr "results: no spec items in $run/report.json"
@@ -96,6 +129,21 @@ foreach item [dict get $report checks spec items] {
     set netlist ""
     if {[dict exists $kinds $name]} {
         set netlist [join [lsort -unique [dict get $kinds $name]] ", "]
+    }
+
+    # name the drawn cells that a mixed netlist simulates from their layouts
+    set bench [lindex [split [dict get $figures $name] .] 0]
+    if {$netlist eq "schematic" && [dict exists $decks $bench]} {
+        set text [deck_text [dict get $decks $bench]]
+        set used {}
+        foreach cell $drawn {
+            if {[regexp "\\m$cell\\M" $text]} {
+                lappend used $cell
+            }
+        }
+        if {[llength $used] > 0} {
+            set netlist "schematic, with [join $used {, }] extracted"
+        }
     }
     set text [string map {| /} [dict get $item text]]
     lappend table "| $name | [dict get $figures $name] | $text | $netlist | $status |"
