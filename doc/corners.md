@@ -1,0 +1,60 @@
+# Corner runs
+
+This page records the runs of hohsigmadelta that stay outside CI: the tone runs of the whole modulator, the block benches at the crossed corners, and the mismatch samples at the extreme corners. Each table names the command and the revision that made it. Failures are kept in the tables with the passes.
+
+## Tone runs on transistors
+
+The whole modulator is driven with a -6 dBFS tone (250 mV peak differential) through 1 kohm per side, and its bitstream is measured by `model/measure.tcl` (sinc3 decimation by 16, sine fit, residual integrated to 500 kHz). The transient holds no device noise, so these figures carry quantization, distortion and the simulator's own error only. Thermal noise at 40 nV/rtHz would add about -76 dBc.
+
+### Diagnosis of the first cut
+
+These runs used the first cut's schematics (revision 3e6204a, every cell a schematic) and a scratch copy of `benches/sine.sp` with 4096 bits after 150 settling cycles and the tone at bin 7 (109.375 kHz), run by `signoff sim` with and without `[spice] options = "reltol=1e-4"`.
+
+| Corner | reltol | SNDR | HD2 | HD3 |
+|---|---|---|---|---|
+| tt | 1e-3 (default) | 67.6 dB | -74.1 dBc | -74.8 dBc |
+| ss_hot | 1e-3 (default) | 65.5 dB | -71.2 dBc | -75.4 dBc |
+| tt | 1e-4 | 68.1 dB | -87.7 dBc | -73.7 dBc |
+| ss_hot | 1e-4 | 71.5 dB | -89.4 dBc | -79.0 dBc |
+
+The second harmonic of the default runs is the simulator's, because it falls by 14 to 18 dB when only the tolerance changes. The tone run is therefore simulated at reltol = 1e-4.
+
+### make sine
+
+SINE_RESULTS
+
+## Crossed corners
+
+`make crossings` (`signoff run sweeps/crossings.toml` at revision df3b692) runs the block benches at corners that cross the specification's ranges, with the six drawn cells extracted and the OTAs, bias and clock buffer as schematics. The run ended in SIGNOFF PASS, and no block stopped working or missed a row.
+
+| Corner | Process | Supply | Temperature | res and cap |
+|---|---|---|---|---|
+| sf_cold, sf_hot | sf | 1.62 V | -40 C, 85 C | typical |
+| fs_cold, fs_hot | fs | 1.62 V | -40 C, 85 C | typical |
+| ff_hot_low | ff | 1.62 V | 85 C | typical |
+| ss_cold_high | ss | 1.98 V | -40 C | typical |
+| ss_rc_low | ss | 1.62 V | 85 C | low |
+| ff_rc_high | ff | 1.98 V | -40 C | high |
+
+| Row | Limit | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_low | ss_cold_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|---|
+| ota1_gain | at least 55 dB | 75.2 | 72.8 | 75.6 | 73.6 | 72.9 | 76.2 | 73.6 | 75.5 |
+| ota1_gbw | at least 80 MHz | 158.7 | 123.8 | 164.0 | 126.8 | 125.2 | 169.2 | 141.6 | 150.0 |
+| ota1_pm | at least 55 deg | 65.2 | 65.7 | 64.3 | 65.3 | 66.3 | 64.7 | 57.5 | 64.3 |
+| ota1_cm_pm | at least 45 deg | 66.8 | 69.2 | 58.4 | 63.3 | 68.1 | 62.3 | 65.1 | 66.9 |
+| ota2_pm | at least 55 deg | 89.9 | 86.1 | 89.6 | 85.7 | 86.7 | 91.7 | 79.1 | 100.4 |
+| ota2_cm_pm | at least 45 deg | 65.9 | 66.5 | 64.5 | 64.3 | 66.4 | 57.8 | 61.9 | 67.6 |
+| noise | at most 45 nV/rtHz | 31.5 | 39.9 | 30.8 | 39.3 | 39.8 | 31.9 | 38.6 | 32.9 |
+| comparator_delay | at most 3 ns | 0.604 | 0.529 | 0.826 | 0.66 | 0.476 | 0.696 | 0.711 | 0.408 |
+| rz_delay | at most 1.25 ns | 0.819 | 0.757 | 0.745 | 0.755 | 0.654 | 0.606 | 0.865 | 0.479 |
+| rz_margin | at least 50 ps | 129.7 | 138.6 | 138.5 | 150.8 | 124.3 | 118.6 | 168.6 | 92.5 |
+| direct_bbm | at least 0 ps | 158.7 | 148.1 | 145.1 | 151.1 | 127.9 | 114.9 | 175.6 | 89.1 |
+| eld_residual | 0 to 0.6 | 0.211 | 0.168 | 0.175 | 0.161 | 0.177 | 0.203 | 0.0377 | 0.443 |
+| dac_isi | at most 0.02 % | 0.005 | 0.000255 | 0.00124 | 0.000733 | 0.000766 | 0.00101 | 0.000426 | 0.00173 |
+The crossings that come nearest a limit are ss_rc_low, where slow devices meet fast integrators (eld_residual 0.038 against its lower bound of 0, OTA1 phase margin 57.5 deg), and ff_rc_high, where the RZ gates open 92.5 ps after Q settles. The loop bench was run at ss_rc_low, the worst of them.
+
+LOOP_CROSSING
+
+## Mismatch
+
+MISMATCH
