@@ -53,8 +53,21 @@ SINE_RESULTS
 | dac_isi | at most 0.02 % | 0.005 | 0.000255 | 0.00124 | 0.000733 | 0.000766 | 0.00101 | 0.000426 | 0.00173 |
 The crossings that come nearest a limit are ss_rc_low, where slow devices meet fast integrators (eld_residual 0.038 against its lower bound of 0, OTA1 phase margin 57.5 deg), and ff_rc_high, where the RZ gates open 92.5 ps after Q settles. The loop bench was run at ss_rc_low, the worst of them.
 
-LOOP_CROSSING
+| Corner | Bench | Mean of 400 bits at 0.25 FS | Supply power | DAC1 charge per pulse |
+|---|---|---|---|---|
+| ss_rc_low | loop | 0.25 (0.23 to 0.27) | 2.10 mW | 0.546 pC |
+
+This loop run was `signoff sim sweeps/crossings.toml loop --corner ss_rc_low` at revision cd9cfa0, whose circuit equals df3b692. The row is now part of `make crossings`.
 
 ## Mismatch
 
-MISMATCH
+`signoff run sweeps/mismatch.toml` at revision 2a79c25 (circuit as in df3b692) ran the offset bench's 30 fixed-seed samples at the two extreme corners. The typical corner's samples run in CI.
+
+| Corner | Mean - 3 sigma | Mean + 3 sigma | Limit |
+|---|---|---|---|
+| ss_cold | -1.74 mV | 1.54 mV | within 15 mV |
+| ff_cold | -1.81 mV | 1.61 mV | within 15 mV |
+
+The same run also took 10 fixed-seed samples of the pulse bench at tt, and every one failed, with residuals from -5831 to 209962. The bench then took the difference of two separate loop cores, one with decision 10 flipped, and under mismatch each copy drew its own offsets, so their open-loop integrators drifted apart and the difference was no longer the response to one decision. The pulse bench now simulates one loop core twice, flipping the decision by `alterparam` between the runs, so both runs keep the sample's offsets. Its nominal figure is unchanged (eld_residual 0.1889 at tt, against 0.1894 with two copies).
+
+PULSE_MISMATCH
