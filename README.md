@@ -51,7 +51,9 @@ The figures below are from the sign-off run (`make test`) of this revision. Each
 Verdict of the run: OPEN.
 <!-- end of results -->
 
-The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons.
+The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons. In the Netlist column, signoff calls a figure "schematic" whenever any cell of its bench is still a schematic (the OTAs, bias and clock buffer), and the drawn cells that the same bench simulates from their extracted layouts are named beside it. Each drawn cell's own row, with DRC and LVS, is signed off by its own configuration in `signoff/` and ended in SIGNOFF PASS in the same run.
+
+Until the real-number model lands, the SNDR stands on the transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4), which are recorded in `doc/corners.md`.
 
 ## Drawn core
 

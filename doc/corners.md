@@ -70,4 +70,15 @@ This loop run was `signoff sim sweeps/crossings.toml loop --corner ss_rc_low` at
 
 The same run also took 10 fixed-seed samples of the pulse bench at tt, and every one failed, with residuals from -5831 to 209962. The bench then took the difference of two separate loop cores, one with decision 10 flipped, and under mismatch each copy drew its own offsets, so their open-loop integrators drifted apart and the difference was no longer the response to one decision. The pulse bench now simulates one loop core twice, flipping the decision by `alterparam` between the runs, so both runs keep the sample's offsets. Its nominal figure is unchanged (eld_residual 0.1889 at tt, against 0.1894 with two copies).
 
-PULSE_MISMATCH
+One loop core alone still failed under mismatch (residuals from -277 to 530 over 10 samples). With the loop open the integrators have no DC feedback, so the operating point of a sample with offsets puts OTA2's output at a rail, 1.74 V differential at the comparator input in both runs. Holding both integrator outputs at 0.9 V in the operating point (`.ic`) fought the common-mode feedback, and even the nominal bench then read h2 and h3 near zero. That change was not kept.
+
+The mismatch samples therefore use `benches/pulse_mismatch.sp`, in which the comparator's SR latch drives the flip-flop for the first 60 cycles, so the closed loop brings the integrators back from the rails, and the bench then opens the loop and applies the same pattern and flip. `signoff sim sweeps/mismatch.toml pulse --corner tt --samples 10` at revision d5b3bc5 gave:
+
+| Figure | Nominal (tt) | 10 mismatch samples (tt) |
+|---|---|---|
+| h1 | 101.6 mV | 100.3 to 103.4 mV |
+| h2 | 139.0 mV | 138.3 to 140.6 mV |
+| h3 | 185.2 mV | 184.4 to 186.8 mV |
+| eld_residual | 0.189 | 0.135 to 0.250 (sigma 0.036), every sample within 0 to 0.6 |
+
+The direct path's weight therefore moves by under 0.06 units of the step under mismatch, far less than between the corners (0.04 to 0.44 over the crossings).
