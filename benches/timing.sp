@@ -96,7 +96,16 @@ while k < 16
   meas tran tnoff when gate_n=vh fall=1 td=tstart
   meas tran tpon when gate_p=vh fall=1 td=tstart
   meas tran tpoff when gate_p=vh rise=1 td=tstart
+  * A failed meas keeps the value of an earlier period, so each time must lie in this period.
+  let fresh = 0
   if length(tclkf) * length(tclkr) * length(tckt) * length(tckd) * length(tnon) * length(tnoff) * length(tpon) * length(tpoff)
+    if tclkf > tstart & tclkr > tnext & tckt > tstart & tckd > tstart
+      if tnon > tstart & tnoff > tstart & tpon > tstart & tpoff > tstart
+        let fresh = 1
+      end
+    end
+  end
+  if fresh
     let found = found + 1
     let dmax = max(dmax, max(tnon, tpon) - tclkf)
     let dmax = max(dmax, max(tnoff, tpoff) - tclkr)
@@ -114,7 +123,7 @@ while k < 16
   meas tran tq when v(q)=vh cross=1 td=tstart
   meas tran tqb when v(qb)=vh cross=1 td=tstart
   if length(tq) * length(tqb) * length(tckt) * length(tckd)
-    if tq < tnext & tqb < tnext
+    if tq > tstart & tqb > tstart & tq < tnext & tqb < tnext
       let found = found + 1
       let tlast = max(tq, tqb)
       let tcq = max(tcq, tlast - tckt)
@@ -126,7 +135,13 @@ while k < 16
       meas tran tngn when v(dngn)=vh cross=1 td=tstart
       meas tran tpgn when v(dpgn)=vh cross=1 td=tstart
       meas tran qnew find v(q) at=tnext
+      let fresh = 0
       if length(tngp) * length(tpgp) * length(tngn) * length(tpgn) * length(qnew)
+        if tngp > tstart & tpgp > tstart & tngn > tstart & tpgn > tstart
+          let fresh = 1
+        end
+      end
+      if fresh
         let found = found + 1
         if qnew > vh
           let bbm = min(bbm, tngp - tpgp)

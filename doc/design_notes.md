@@ -54,6 +54,8 @@ Each entry is a failure met while hohsigmadelta was brought up, with its cause a
 
 **The startup bench was thought to sample DOUT at the falling clock edge.** Its clock starts low, unlike the loop bench's, so its rising edges lie at (k + 0.5) T. A waveform of the bench at tt shows DOUT changing 0.03 T after each falling edge and the samples taken half a period later, at the rising edges. The sampling was kept, and a comment in the bench now says where its edges lie.
 
+**The timing bench could count a stale measurement.** It steps through eight periods with the same `meas` names, and a measure that fails keeps the value of an earlier period, which the bench's check on the vectors' length let through. Each time must now lie after the start of its own period, and the figures are printed only when all 20 measurements are fresh. The figures did not change.
+
 **Simulations stopped with "timestep too small" at the clock's falling breakpoint.** Clock, input and data breakpoints lay close together. The comparator and timing decks cap the step at 10 ps.
 
 ## SNDR on transistors
