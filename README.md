@@ -21,32 +21,39 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ## Results
 
-The figures below are from the sign-off run (`make test`) of this revision. Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision be68b0a, which took 1795 s on 8 cores while two tone runs shared the machine). The later change to the timing bench's checks left its figures as they were. Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
 |---|---|---|---|---|
-| dc_mean_typical | loop.mean | 0.25 FS (at least 0.23, at most 0.27) at tt | schematic | met |
-| dc_mean | loop.mean | 0.245 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.245 to 0.255 | schematic | met |
-| supply_power | loop.power_mw | 2.38077 mW (at most 7.2) at tt | schematic | met |
-| sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model and the Tcl sinc3 measurement are not written yet |
-| noise | noise.vn_nv | 40.25395 nV/rtHz (at most 45) at ss_hot; 4 values from 31.602 to 40.254 | schematic | met |
+| dc_mean_typical | loop.mean | 0.25 FS (at least 0.23, at most 0.27) at tt | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| dc_mean | loop.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| supply_power | loop.power_mw | 2.39715 mW (at most 7.2) at tt | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model is not written yet; the Tcl sinc3 measurement is |
+| noise | noise.vn_nv | 40.28222 nV/rtHz (at most 45) at ss_hot; 4 values from 31.626 to 40.282 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
 | model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, and agreement will be judged on raw bits over a record longer than 400 bits |
-| comparator_delay | comparator.delay_ns | 0.67129 ns (at most 3) at ss_cold; 4 values from 0.31347 to 0.67129 | schematic | met |
-| ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic | met |
-| ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic | met |
-| ota1_pm | ota1.pm_deg | 59.7859 deg (at least 55) at ff_cold; 4 values from 59.786 to 71.403 | schematic | met |
-| offset | offset.vos_mv | 1.893145 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.8709 to 1.8931 | schematic | met |
-| ota1_cm_pm | ota1.cm_pm_deg | 61.4665 deg (at least 45) at ss_cold; 4 values from 61.467 to 66.799 | schematic | met |
-| ota2_pm | ota2.pm_deg | 86.2806 deg (at least 55) at ff_cold; 4 values from 86.281 to 95.863 | schematic | met |
-| ota2_cm_pm | ota2.cm_pm_deg | 60.4313 deg (at least 45) at ff_cold; 4 values from 60.431 to 66.625 | schematic | met |
-| startup | startup.settle_us | 1.61719 us (at most 2) at ff_cold; 4 values from 0.47656 to 1.6172 | schematic | met |
-| startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic | met |
-| startup_cm | startup.cm_error_mv | 45.6215 mV (at most 60) at ss_cold; 4 values from 7.549 to 45.621 | schematic | met |
-| eld_residual | pulse.eld_residual | 0.116574 (at least 0, at most 0.6) at ff_cold; 4 values from 0.11657 to 0.40858 | schematic | met |
-| rz_delay | timing.d_ns | 0.7807 ns (at most 1.25) at ss_cold; 4 values from 0.4216 to 0.7807 | schematic | met |
-| rz_margin | timing.dclk_margin_ps | 65.7 ps (at least 50) at ff_cold; 4 values from 65.7 to 120.6 | schematic | met |
-| direct_bbm | timing.bbm_ps | 78.8 ps (at least 0) at ff_cold; 4 values from 78.8 to 155.7 | schematic | met |
+| comparator_delay | comparator.delay_ns | 0.89604 ns (at most 3) at ss_cold; 4 values from 0.39943 to 0.89604 | schematic, with strongarm, tspc_dff, sum_network extracted | met |
+| ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| ota1_pm | ota1.pm_deg | 59.8148 deg (at least 55) at ff_cold; 4 values from 59.815 to 71.417 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| offset | offset.vos_mv | -1.786559 mV (at least -15, at most 15) at tt, 3sigma of 30 samples; 2 values from -1.7866 to 1.5752 | schematic, with dac_switch extracted | met |
+| ota1_cm_pm | ota1.cm_pm_deg | 61.4712 deg (at least 45) at ss_cold; 4 values from 61.471 to 66.802 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| ota2_pm | ota2.pm_deg | 86.1839 deg (at least 55) at ff_cold; 4 values from 86.184 to 95.764 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| ota2_cm_pm | ota2.cm_pm_deg | 60.4242 deg (at least 45) at ff_cold; 4 values from 60.424 to 66.617 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
+| startup | startup.settle_us | 0.882813 us (at most 2) at ss_cold; 4 values from 0.47656 to 0.88281 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| decimator_bench | decimator.failures | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its self-checking bench are not written yet |
+| decimator_words | decimator.words | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its self-checking bench are not written yet |
+| decimator_reset | decimator.unknown_bits | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its reset test are not written yet |
+| decimator_setup_slack | flow.setup_slack_ns | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
+| decimator_hold_slack | flow.hold_slack_ns | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
+| decimator_route | flow.drc_violations | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
+| startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| startup_cm | startup.cm_error_mv | 45.6266 mV (at most 60) at ss_cold; 4 values from 7.5708 to 45.627 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| eld_residual | pulse.eld_residual | 0.11389 (at least 0, at most 0.6) at ff_cold; 4 values from 0.11389 to 0.36291 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| dac_isi | transition.isi_pct | 0.00284648 % (at most 0.02) at ff_cold; 4 values from 0.00018797 to 0.0028465 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| rz_delay | timing.d_ns | 0.9082 ns (at most 1.25) at ss_cold; 4 values from 0.4786 to 0.9082 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
+| rz_margin | timing.dclk_margin_ps | 92.5 ps (at least 50) at ff_cold; 4 values from 92.5 to 168.6 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
+| direct_bbm | timing.bbm_ps | 89.1 ps (at least 0) at ff_cold; 4 values from 89.1 to 179.3 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
 
 Verdict of the run: OPEN.
 <!-- end of results -->
