@@ -21,7 +21,7 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision be68b0a, which took 1795 s on 8 cores while two tone runs shared the machine). The later change to the timing bench's checks left its figures as they were. Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision 184a1cb, which took 1757 s on 8 cores while two tone runs shared the machine). Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
