@@ -21,7 +21,7 @@ The second harmonic of the default runs is the simulator's, because it falls by 
 
 ### make sine
 
-SINE_RESULTS
+`make sine` runs `sweeps/sine.toml`: the whole modulator with the six drawn cells extracted, 8192 bits after 150 settling cycles, the tone at bin 13 (101.5625 kHz), tt and ss_hot in parallel, reltol = 1e-4, and a design target of 68 dB at both corners. The run at revision df3b692 started at 02:29 and had not finished after 2 h 50 min, when this page was last written, so it has no figure yet. The extracted layouts add many small capacitors, and the run takes longer than the schematic runs above. Until it finishes, the 4096-bit runs at reltol = 1e-4 stand (68.1 dB at tt, 71.5 dB at ss_hot, on the first cut's schematics), and the run is listed on `signoff/pending`.
 
 ## Crossed corners
 
