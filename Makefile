@@ -11,7 +11,7 @@ LAYOUT  := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures loop test test-measure sine crossings readme clean
+.PHONY: all netlist layout pictures loop test test-scripts sine sweep crossings readme clean
 
 all: loop
 
@@ -41,15 +41,17 @@ loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
 
 # sign off every drawn cell on its own, then the whole design
-test: netlist layout test-measure
+test: netlist layout test-scripts
 	@status=0; for config in $(CELLCONF) $(CONFIG); do \
 	    echo "== signoff run $$config"; \
 	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-# short tests of the SNDR measurement on synthetic bitstreams
-test-measure:
+# short tests of the measurement, the agreement window and the noise budget
+test-scripts:
 	tclsh tests/measure_test.tcl
+	tclsh tests/window_test.tcl
+	tclsh tests/noise_budget_test.tcl
 
 # block benches at the crossed corners, outside CI
 crossings: netlist layout
@@ -59,6 +61,10 @@ crossings: netlist layout
 # whole modulator with a -6 dBFS tone at tt and ss_hot, about an hour, outside CI
 sine: netlist layout
 	signoff sim sweeps/sine.toml sine -j 2 --out build/sine
+
+# model SNDR over k0 and integrator gain at tt, outside CI
+sweep: netlist layout
+	signoff run -j 2 sweeps/model_sweep.toml --out build/sweep
 
 # refresh the README's table from the last sign-off run
 readme:

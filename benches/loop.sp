@@ -29,7 +29,8 @@ cdout dout 0 50f
 xrrep rrep 0 0 sky130_fd_pr__res_high_po w={rdac1_w} l={rdac1_l}
 vrrep rrep 0 0.5
 
-* reset state: zero input and no pulse leave both integrators empty, latch holding -1
+* reset state: both integrators empty, latch set to -1
+* The clock starts high, so the comparator takes its first decision at once and may overwrite it.
 .ic v(xdut.decp)=0 v(xdut.decn)={vdd}
 
 .control

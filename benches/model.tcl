@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# Model SNDR and pulse response at the corner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model params.tcl]
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+set work $env(SIGNOFF_DIR)
+set parameters [file join $work model.params]
+
+# Simulate the blocks, with the transistors' pulse response alongside
+set extra [make_params $parameters {pulse benches/pulse.sp {h1_mv h2_mv h3_mv eld_residual} {}}]
+set circuit [dict get $extra pulse]
+
+# Run the model's own pulse response
+proc run_model {arguments} {
+    global root
+    if {[catch {exec tclsh [file join $root model run_model.tcl] {*}$arguments} output]} {
+        fail "model run failed: $output"
+    }
+    set result {}
+    foreach line [split $output "\n"] {
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> key value]} {
+            fail "unparsed model line: $line"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+puts "model: pulse response"
+set model [run_model [list -params $parameters -pulse 1]]
+
+# Compare the pulse responses by residual, step and first sample
+foreach source {circuit model} {
+    set figures [set $source]
+    foreach key {h1_mv h2_mv h3_mv eld_residual} {
+        if {![dict exists $figures $key]} {
+            fail "$source pulse response has no $key"
+        }
+    }
+    set step_$source [expr {[dict get $figures h3_mv] - [dict get $figures h2_mv]}]
+    foreach key {h1_mv h2_mv h3_mv} {
+        puts [format "pulse_%s_%s = %.4f" $key $source [dict get $figures $key]]
+    }
+    puts [format "pulse_step_mv_%s = %.4f" $source [set step_$source]]
+    puts [format "pulse_residual_%s = %.4f" $source [dict get $figures eld_residual]]
+}
+if {$step_circuit <= 0 || [dict get $circuit h1_mv] <= 0} {
+    fail "transistor pulse response has no positive step"
+}
+puts [format "pulse_residual_error = %.4f" \
+    [expr {abs([dict get $model eld_residual] - [dict get $circuit eld_residual])}]]
+puts [format "pulse_step_error_pct = %.3f" [expr {100.0 * abs($step_model / $step_circuit - 1.0)}]]
+puts [format "pulse_h1_error_pct = %.3f" \
+    [expr {100.0 * abs([dict get $model h1_mv] / [dict get $circuit h1_mv] - 1.0)}]]
+
+# Run the tone through the model with its noise and measure it
+puts "model: 16384 bits after 256 settling cycles, -6 dBFS at 101.5625 kHz"
+set bits [file join $work tone.bits]
+set run [run_model [list -params $parameters -out $bits -bits 16384 -settle 256 \
+    -amplitude 0.5 -bin 26 -noise 1 -metastable 1 -seed 1]]
+puts "unresolved = [dict get $run unresolved]"
+if {[catch {exec tclsh [file join $root model measure.tcl] $bits} measured]} {
+    fail "measurement failed: $measured"
+}
+puts $measured

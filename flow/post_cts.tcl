@@ -1,0 +1,10 @@
+# Repair timing on the built tree
+
+# Read the port budgets again against the tree
+set ::clock_tree_built 1
+source $::env(DECIMATOR_SDC)
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,366 @@
+#!/usr/bin/env tclsh
+# Noise budget tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set budget [file join $root model noise_budget.tcl]
+set work [file join $root build noise_budget_test]
+file delete -force $work
+file mkdir $work
+
+source $budget
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $name: $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+    flush stdout
+}
+
+proc within {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+# Expect a script error, report its message
+proc refused {name script} {
+    set code [catch {uplevel 1 $script} message]
+    report $name [expr {$code == 1}] [expr {$code == 1 ? "refused: $message" : "accepted: $message"}]
+}
+
+# Write a noise plot as ngspice writes an ASCII raw file
+proc raw_text {vectors} {
+    set names [dict keys $vectors]
+    set points [llength [dict get $vectors frequency]]
+    set text "Title: * test\nDate: today\nCommand: ngspice-45\nPlotname: Noise Spectral Density Curves\n"
+    append text "Flags: real\nNo. Variables: [llength $names]\nNo. Points: $points\nVariables:\n"
+    set index 0
+    foreach name $names {
+        set kind [expr {$name eq "frequency" ? "frequency grid=3" : "voltage-density"}]
+        append text "\t$index\t$name\t$kind\n"
+        incr index
+    }
+    append text "Values:\n"
+    for {set point 0} {$point < $points} {incr point} {
+        set first 1
+        foreach name $names {
+            set value [format %.15e [lindex [dict get $vectors $name] $point]]
+            if {$first} {
+                append text " $point\t$value\n"
+                set first 0
+            } else {
+                append text "\t$value\n"
+            }
+        }
+        append text "\n"
+    }
+    return $text
+}
+
+# Build a flat noise plot with a gain of 10 from input to output
+# Each device has one source named as the kit's models name them, so the
+# plot also checks that sources are not counted twice.
+set frequencies {1e3 1e4 1e5 1e6}
+set devices {
+    rsp                                              input_resistors 4.07e-9 _thermal
+    r.xlf.xint1.xrinp.rbody                          input_resistors 10.77e-9 _thermal
+    r.xlf.xint1.xrdacp.rbody                         dac_resistors 20e-9 _thermal
+    r.xlf.xint2.xrdacn.rbody                         dac_resistors 15e-9 _thermal
+    m.xlf.xint1.xota.xm1p.msky130_fd_pr__nfet_01v8   ota1 30e-9 .id
+    m.xlf.xint2.xota.xm1p.msky130_fd_pr__nfet_01v8   ota2 5e-9 .id
+    r.xlf.xint2.xrinp.rbody                          other 3e-9 _thermal
+    m.xbias.xmn0.msky130_fd_pr__nfet_01v8            other 4e-9 .id
+}
+
+proc plot_vectors {{left_out {}}} {
+    global frequencies devices
+    set points [llength $frequencies]
+    set vectors [dict create frequency $frequencies]
+    set total 0.0
+    foreach {device part density source} $devices {
+        if {$device ni $left_out} {
+            set total [expr {$total + $density ** 2}]
+        }
+    }
+    dict set vectors inoise_spectrum [lrepeat $points [expr {sqrt($total)}]]
+    dict set vectors onoise_spectrum [lrepeat $points [expr {10 * sqrt($total)}]]
+    foreach {device part density source} $devices {
+        if {$device in $left_out} {
+            continue
+        }
+        set separator [expr {[string index $device 0] eq "m" ? "." : "_"}]
+        dict set vectors onoise$separator$device [lrepeat $points [expr {10 * $density}]]
+        dict set vectors onoise$separator$device$source [lrepeat $points [expr {10 * $density}]]
+    }
+    return $vectors
+}
+
+# Known answers
+puts "checking power and density arithmetic"
+set sndr [sndr_of_power [density_power 40]]
+report "40 nV/rtHz alone" [within $sndr 75.92 0.01] [format "%.3f dB, 75.92 expected" $sndr]
+set sum [density_nv [add_powers [list [density_power 30] [density_power 40]]]]
+report "30 and 40 nV/rtHz together" [within $sum 50 1e-9] [format "%.6f nV/rtHz, 50 expected" $sum]
+set density [density_nv [power_of_sndr 75.918]]
+report "75.918 dB back to a density" [within $density 40 0.01] [format "%.4f nV/rtHz, 40 expected" $density]
+report "signal power of the -6 dBFS tone" [within $signal_power 0.03125 1e-12] "$signal_power V^2"
+refused "negative power has no density" {density_nv -1e-12}
+refused "zero noise has no SNDR" {sndr_of_power 0}
+refused "a part without a number" {add_powers {1e-10 x}}
+
+# Largest part
+puts "checking the largest-part pick"
+set pick [largest_part {ota1 30 ota2 40}]
+report "larger part second" [expr {$pick eq "ota2"}] $pick
+set pick [largest_part {ota2 40 ota1 30}]
+report "larger part first" [expr {$pick eq "ota2"}] $pick
+set pick [largest_part {quantization 20 metastability 0 input_resistors 16.5 other 20.5}]
+report "larger part among four" [expr {$pick eq "other"}] $pick
+refused "no parts" {largest_part {}}
+refused "a part that is not a number" {largest_part {ota1 30 ota2 nan}}
+
+# Metastability
+puts "checking the metastability difference"
+lassign [metastable_power 1e-9 0.9e-9] power note
+report "negative difference" [expr {$power == 0 && [string match *negative* $note]}] "$power, note \"$note\""
+lassign [metastable_power 1e-9 1.0001e-9] power note
+report "tiny difference" [expr {$power == 0 && $note ne ""}] "$power, note \"$note\""
+lassign [metastable_power 1e-9 1.5e-9] power note
+report "positive difference" [expr {[within $power 0.5e-9 1e-21] && $note eq ""}] "$power V^2"
+refused "metastable record without noise power" {metastable_power 1e-9 0}
+
+# Band integration
+puts "checking band integration"
+set grid {}
+for {set point 0} {$point <= 150} {incr point} {
+    lappend grid [expr {1e3 * 10 ** ($point / 50.0)}]
+}
+set flat [integrate_band $grid [lrepeat [llength $grid] 1e-16] 1e3 500e3]
+report "flat density from 1 kHz to 500 kHz" [within [expr {$flat / (1e-16 * 499e3)}] 1 1e-9] "$flat V^2"
+set sloped [integrate_band {0 1e6} {0 2e-16} 0 500e3]
+report "sloped density cut at 500 kHz" [within [expr {$sloped / 2.5e-11}] 1 1e-9] "$sloped V^2"
+refused "sweep ending below the band edge" {integrate_band {1e3 1e5} {1 1} 1e3 500e3}
+refused "frequencies out of order" {integrate_band {1e3 1e6 1e5 1e6} {1 1 1 1} 1e3 500e3}
+
+# Grouping by instance path
+puts "checking the device groups"
+set grouping_ok 1
+set detail {}
+foreach {device part density source} $devices {
+    set got [part_of_device $device]
+    if {$got ne $part} {
+        set grouping_ok 0
+        lappend detail "$device in $got"
+    }
+}
+foreach {device part} {
+    r.xlf.xint1.xrinn.rhead input_resistors
+    rsn input_resistors
+    r.xlf.xint1.xrdacn.rhead dac_resistors
+    r.xlf.xint2.xrdacp.rbody dac_resistors
+    m.xlf.xint1.xdac.x0.msky130_fd_pr__pfet_01v8 other
+    r.xlf.xint1.xota.xrzp.rbody ota1
+    m.xcmp.x5.msky130_fd_pr__nfet_01v8 other
+    r.xsum.x0.x0.rbody other
+    rdpp other
+} {
+    set got [part_of_device $device]
+    if {$got ne $part} {
+        set grouping_ok 0
+        lappend detail "$device in $got"
+    }
+}
+report "devices grouped by path" $grouping_ok [expr {$grouping_ok ? "all in place" : [join $detail ", "]}]
+set totals [device_vectors [dict keys [plot_vectors]]]
+report "sources left out of the device totals" [expr {[dict size $totals] == [llength $devices] / 4}] \
+    "[dict size $totals] devices"
+
+# Thermal parts from a synthetic plot
+puts "checking the thermal parts of a synthetic noise plot"
+set vectors [read_raw [raw_text [plot_vectors]]]
+set thermal [group_noise $vectors]
+set expected [dict create]
+foreach {device part density source} $devices {
+    if {![dict exists $expected $part]} {
+        dict set expected $part 0.0
+    }
+    dict set expected $part [expr {[dict get $expected $part] + $density ** 2}]
+}
+foreach part $thermal_parts {
+    set reading [density_nv [dict get $thermal power $part]]
+    set want [expr {sqrt([dict get $expected $part] * 499e3 / 500e3) * 1e9}]
+    report "$part part" [within $reading $want 1e-6] [format "%.4f nV/rtHz, %.4f expected" $reading $want]
+}
+set spot [dict get $thermal spot total]
+set want [expr {sqrt([add_powers [dict values $expected]]) * 1e9}]
+report "spot density at 100 kHz" [within $spot $want 1e-6] [format "%.4f nV/rtHz, %.4f expected" $spot $want]
+set poly [dict get $thermal poly_ohm]
+report "poly resistor against the source resistor" [within $poly 7002 1] [format "%.0f Ohm" $poly]
+
+# Broken noise plots
+puts "checking that broken noise plots are refused"
+set good [raw_text [plot_vectors]]
+refused "empty raw file" {read_raw ""}
+refused "raw file with an unparsed line" {read_raw [string map {"Values:\n" "Values:\nwarning: extra\n"} $good]}
+refused "raw file cut short" {read_raw [string range $good 0 end-200]}
+refused "raw file with a nan" {read_raw [regsub {\t[0-9.e+-]+\n\n} $good "\tnan\n\n"]}
+refused "complex raw file" {read_raw [string map {"Flags: real" "Flags: complex"} $good]}
+set broken [plot_vectors]
+dict set broken onoise_spectrum [lmap value [dict get $broken onoise_spectrum] {expr {2 * $value}}]
+refused "devices that do not add up to the total" {group_noise $broken}
+set broken [plot_vectors]
+dict for {name values} $broken {
+    dict set broken $name [lreplace $values 2 2 [expr {$name eq "frequency" ? 2e5 : [lindex $values 2]}]]
+}
+refused "sweep without a 100 kHz point" {group_noise $broken}
+set broken [plot_vectors rsp]
+refused "plot without the source resistor" {group_noise $broken}
+
+# Logs and measurement output
+puts "checking logs and measurement output"
+set log "Circuit: * bench\nx1_dc = 5.33e-01\nvn_nv = 3.5998283023e+01\n"
+report "bench figure from a log" [within [log_figure $log vn_nv] 35.998283023 1e-9] [log_figure $log vn_nv]
+refused "log without vn_nv" {log_figure "Circuit: * bench\n" vn_nv}
+refused "log with two vn_nv lines" {log_figure "vn_nv = 1\nvn_nv = 2\n" vn_nv}
+refused "log with vn_nv nan" {log_figure "vn_nv = nan\n" vn_nv}
+refused "log with an error" {check_log "Circuit: * bench\nError: unknown subckt: x1 a b foo\n"}
+set measured "sndr_db = 69.244\ntone_dbfs = -6.020\nhd2_dbc = -93.175\nhd3_dbc = -86.147\nbits = 16384\n"
+set figures [read_figures $measured]
+report "measurement figures" [within [dict get $figures sndr_db] 69.244 1e-9] [dict get $figures sndr_db]
+refused "measurement with an unparsed line" {read_figures "sndr_db = 69.244\nnote: odd record\n"}
+refused "measurement without sndr_db" {read_figures "tone_dbfs = -6.020\n"}
+refused "measurement with sndr_db nan" {read_figures "sndr_db = nan\n"}
+refused "empty measurement" {read_figures ""}
+report "unresolved count" [expr {[read_unresolved "settling\nunresolved = 17\n"] == 17}] 17
+refused "no unresolved count" {read_unresolved "bits written\n"}
+refused "garbled unresolved count" {read_unresolved "unresolved = many\n"}
+refused "two unresolved counts" {read_unresolved "unresolved = 1\nunresolved = 2\n"}
+
+# Model runs with stand-in scripts
+# Each stand-in is an ideal second-order loop. The variants break one part
+# of the interface each: exit code, unresolved count, tone level, parameters.
+set fake_model {
+    set options [dict create]
+    foreach {name value} $argv {
+        dict set options $name $value
+    }
+    expr {srand([dict get $options -seed])}
+    set pi [expr {acos(-1)}]
+    set count [dict get $options -bits]
+    set bin [dict get $options -bin]
+    set amplitude [expr {[dict get $options -amplitude] * @SCALE@}]
+    set sigma [expr {[dict get $options -noise] ? 2e-3 : 0.0}]
+    set first 0.0
+    set second 0.0
+    set unresolved 0
+    set bits {}
+    for {set n -[dict get $options -settle]} {$n < $count} {incr n} {
+        set output [expr {$second >= 0 ? 1 : -1}]
+        if {abs($second) < 2e-3} {
+            incr unresolved
+            if {[dict get $options -metastable]} {
+                set output [expr {rand() < 0.5 ? 1 : -1}]
+            }
+        }
+        set second [expr {$second + $first - 2 * $output}]
+        set input [expr {$amplitude * sin(2 * $pi * $bin * $n / $count) + $sigma * sqrt(12) * (rand() - 0.5)}]
+        set first [expr {$first + $input - $output}]
+        if {$n >= 0} {
+            lappend bits [expr {$output > 0}]
+        }
+    }
+    set handle [open [dict get $options -out] w]
+    puts $handle "bits $count tone_bin $bin\n[join $bits \n]\nend"
+    close $handle
+    puts "@COUNT@"
+    if {@FAIL@} {
+        puts stderr "model diverged"
+        exit 1
+    }
+}
+set fake_params {
+    if {@WRITE@} {
+        set handle [open [lindex $argv 0] w]
+        puts $handle "stand-in"
+        close $handle
+    }
+}
+proc fake_model_dir {name {scale 1} {count {unresolved = $unresolved}} {fail 0} {write 1}} {
+    global work fake_model fake_params
+    set directory [file join $work fake_$name]
+    file mkdir $directory
+    set handle [open [file join $directory run_model.tcl] w]
+    puts $handle [string map [list @SCALE@ $scale @COUNT@ $count @FAIL@ $fail] $fake_model]
+    close $handle
+    set handle [open [file join $directory params.tcl] w]
+    puts $handle [string map [list @WRITE@ $write] $fake_params]
+    close $handle
+    return $directory
+}
+
+puts "checking the model runs with a stand-in model"
+set model_dir [fake_model_dir good]
+set model [model_parts [file join $work run_good]]
+set logs [dict create]
+foreach name {quantization metastable noisy} {
+    set handle [open [file join $work run_good $name.measure.log] r]
+    dict set logs $name [dict get [read_figures [read $handle]] sndr_db]
+    close $handle
+}
+set want [power_of_sndr [dict get $logs quantization]]
+report "quantization power from its record" [within [expr {[dict get $model quantization] / $want}] 1 1e-12] \
+    [format "%.4g V^2, SNDR %s dB" [dict get $model quantization] [dict get $logs quantization]]
+set want [lindex [metastable_power $want [power_of_sndr [dict get $logs metastable]]] 0]
+report "metastability power from its record" [within [dict get $model metastability] $want 1e-24] \
+    [format "%.4g V^2, SNDR %s dB" [dict get $model metastability] [dict get $logs metastable]]
+set handle [open [file join $work run_good metastable.model.log] r]
+regexp {unresolved = ([0-9]+)} [read $handle] -> want
+close $handle
+report "unresolved count from the metastable run" [expr {[dict get $model unresolved] == $want && $want > 0}] \
+    "[dict get $model unresolved], log $want"
+report "model SNDR from the noisy record" \
+    [expr {[dict get $model model_sndr] == [dict get $logs noisy]
+           && [dict get $model model_sndr] < [dict get $logs quantization] - 3}] \
+    "[dict get $model model_sndr] dB, quantization alone [dict get $logs quantization] dB"
+
+set model_dir [fake_model_dir failing 1 {unresolved = $unresolved} 1]
+refused "model that exits with an error" {model_parts [file join $work run_failing]}
+set model_dir [fake_model_dir silent 1 {done}]
+refused "model without an unresolved count" {model_parts [file join $work run_silent]}
+set model_dir [fake_model_dir quiet 0.1]
+refused "model tone at -26 dBFS" {model_parts [file join $work run_quiet]}
+set model_dir [fake_model_dir no_params 1 {unresolved = $unresolved} 0 0]
+refused "parameter step that writes nothing" {model_parts [file join $work run_no_params]}
+set model_dir [file join $work absent]
+refused "model scripts missing" {model_parts [file join $work run_absent]}
+
+# Run the script without its environment, and with a header that does not exist
+puts "checking that the script fails without its inputs"
+proc run_budget {environment} {
+    global budget work env
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    array set env $environment
+    set code [catch {exec [info nameofexecutable] $budget > [file join $work out.txt] 2> [file join $work err.txt]}]
+    array unset env SIGNOFF_*
+    array set env $saved
+    set handle [open [file join $work err.txt] r]
+    set reason [string trim [read $handle]]
+    close $handle
+    return [list $code $reason]
+}
+lassign [run_budget {}] code reason
+report "no environment" [expr {$code != 0}] "exit code [expr {$code ? "non-zero" : 0}], \"$reason\""
+lassign [run_budget [list SIGNOFF_DIR [file join $work run] SIGNOFF_HEADER [file join $work absent.spice] \
+                         SIGNOFF_NETLIST [file join $work absent.spice] SIGNOFF_CORNER tt \
+                         SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27]] code reason
+report "missing header" [expr {$code != 0}] "exit code [expr {$code ? "non-zero" : 0}], \"$reason\""
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
