@@ -11,7 +11,7 @@ LAYOUT  := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures loop test test-scripts sine sweep crossings readme clean
+.PHONY: all netlist layout pictures plots loop test test-scripts sine sweep crossings readme datasheet clean
 
 all: loop
 
@@ -35,6 +35,17 @@ build/layout/%.gds: layout/%.tcl
 # render each drawn cell for the documents
 pictures: layout
 	$(PYTHON_EXE) scripts/render_layout.py $(DRAWN)
+
+# install the plotting packages into the project's own environment
+PLOTS_VENV ?= build/venv
+$(PLOTS_VENV)/stamp:
+	$(PYTHON_EXE) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --no-cache-dir --disable-pip-version-check matplotlib==3.11.2 numpy==2.4.6
+	touch $@
+
+# draw the datasheet's plots from the last sweep, tone and sign-off runs
+plots: $(PLOTS_VENV)/stamp
+	$(PLOTS_VENV)/bin/python scripts/plots.py $(PLOTS_ARGS)
 
 # run the whole modulator at the typical corner
 loop: netlist
@@ -69,6 +80,11 @@ sweep: netlist layout
 # refresh the README's table from the last sign-off run
 readme:
 	tclsh scripts/results.tcl -readme README.md build/signoff/hohsigmadelta \
+	    signoff/hohsigmadelta.limits.toml $(CONFIG)
+
+# refresh the datasheet's table of figures from the last sign-off run
+datasheet:
+	tclsh scripts/results.tcl -datasheet doc/datasheet.md build/signoff/hohsigmadelta \
 	    signoff/hohsigmadelta.limits.toml $(CONFIG)
 
 clean:

@@ -56,13 +56,47 @@ puts [format "pulse_step_error_pct = %.3f" [expr {100.0 * abs($step_model / $ste
 puts [format "pulse_h1_error_pct = %.3f" \
     [expr {100.0 * abs([dict get $model h1_mv] / [dict get $circuit h1_mv] - 1.0)}]]
 
-# Run the tone through the model with its noise and measure it
-puts "model: 16384 bits after 256 settling cycles, -6 dBFS at 101.5625 kHz"
-set bits [file join $work tone.bits]
-set run [run_model [list -params $parameters -out $bits -bits 16384 -settle 256 \
-    -amplitude 0.5 -bin 26 -noise 1 -metastable 1 -seed 1]]
-puts "unresolved = [dict get $run unresolved]"
-if {[catch {exec tclsh [file join $root model measure.tcl] $bits} measured]} {
-    fail "measurement failed: $measured"
+# Run the tone through the model with its noise, four records with their own seeds
+# One record's in-band noise scatters by about 1 dB, because the shaped noise near the band
+# edge dominates it, so the noise power is averaged over the records, two at a time.
+puts "model: 4 records of 16384 bits after 256 settling cycles, -6 dBFS at 101.5625 kHz"
+set seeds {1 2 3 4}
+foreach pair {{1 2} {3 4}} {
+    foreach seed $pair {
+        set bits [file join $work tone_$seed.bits]
+        set log [file join $work tone_$seed.log]
+        file delete -force $log.rc
+        exec sh -c "tclsh '[file join $root model run_model.tcl]' -params '$parameters' -out '$bits' \
+            -bits 16384 -settle 256 -amplitude 0.5 -bin 26 -noise 1 -metastable 1 -seed $seed \
+            > '$log' 2>&1 && tclsh '[file join $root model measure.tcl]' '$bits' >> '$log' 2>&1; \
+            echo \$? > '$log.rc'" &
+    }
+    foreach seed $pair {
+        set rc [file join $work tone_$seed.log.rc]
+        while {![file exists $rc] || [file size $rc] == 0} {
+            after 500
+        }
+    }
 }
-puts $measured
+
+# Average the noise power, with each record's tone as its reference
+set noise 0.0
+set unresolved 0
+foreach seed $seeds {
+    set log [file join $work tone_$seed.log]
+    set handle [open $log.rc r]
+    set code [string trim [read $handle]]
+    close $handle
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$code ne "0" || ![regexp -line {^sndr_db = (\S+)$} $text -> sndr]
+            || ![regexp -line {^unresolved = (\d+)$} $text -> count]} {
+        fail "tone record $seed failed, see $log"
+    }
+    puts "sndr_record${seed}_db = $sndr"
+    set noise [expr {$noise + pow(10.0, -$sndr / 10.0) / [llength $seeds]}]
+    incr unresolved $count
+}
+puts "unresolved = $unresolved"
+puts [format "sndr_db = %.3f" [expr {-10.0 * log10($noise)}]]

@@ -31,7 +31,7 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - A 400-bit mean moves in steps of 0.005 and carries up to 0.008 of start-state error, as much as the 0.01 agreement limit. The 1 kohm source does not track the kit's resistor corners.
      - costs model_agreement at random
      - Both the model and the transistors start from a reset state, and the model takes the input weight apart from the DAC charge. Agreement is judged on the bits alone over a record longer than 400 bits, because a state-corrected mean hides a reversed direct path (case 12).
-     - model_agreement row, pending with the model.
+     - model_agreement row at every corner; ``tests/window_test.tcl`` (run by ``make test``).
    * - 5
      - Resistor corners, switch resistance, OTA bandwidth and switch-node charge together could take the dc_mean of a 0.25 FS input to the edge of its window at ss_hot.
      - likely costs dc_mean
@@ -81,12 +81,12 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - The model's direct-path weight taken from the DC resistor ratio does not stand for the loop, which acts about 0.15 lower in k0. A 10 % band on each pulse sample cannot see that, and lets the step h3 - h2 be 70 % wrong.
      - costs the sndr row
      - The model takes k0 from a transient of the summing network, direct-path switch and comparator input sampled at the comparator clock, and its pulse response is held to the ``pulse`` bench by the residual (within 0.05), the step h3 - h2 and h1 (each within 5 %). Its SNDR at k0 - 0.1 and k0 + 0.1 is recorded.
-     - pending with the model (``model`` on the pending list); the ``pulse`` bench holds the transistors' side today.
+     - model_pulse_residual, model_pulse_step and model_pulse_h1 rows at every corner (the ``model`` bench runs the ``pulse`` deck beside the model); ``make sweep`` records k0 - 0.1 and k0 + 0.1.
    * - 15
      - An 800-bit raw mean carries the change of x1 over its window divided by its length, up to 0.0075 FS, and the model and the transistors lose step in the settling cycles, so two correct runs can differ by 0.013 to 0.015 FS against a 0.01 limit.
      - costs a check
      - Each run's window starts at decision 51 and ends at the first decision from 850 on where x1 is back within 1.5 units of its start value. A run whose x1 does not return within 100 more decisions prints no figure, and the bench prints the change of x1 over the window beside each mean.
-     - model_agreement row, pending with the model.
+     - model_agreement row at every corner; ``tests/window_test.tcl`` (run by ``make test``).
    * - 16
      - A bitstream cut at a frame boundary keeps a coherent tone (16384 bits cut to 8192 leave the tone at bin 13), so a measurement that only reads the bits prints a normal SNDR.
      - costs a check
@@ -101,11 +101,21 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - With CORNERS = slow fast the stock flow reads SLOW_LIB_FILES and FAST_LIB_FILES, which the sky130hd platform does not set, and the platform has no derate file. A comb on a divided clock mixes the corners' latencies.
      - costs the logic rows
      - The flow configuration sets both library lists and a hold margin, the SDC sets a 5 % early and late derate, and the combs run on a clock enable of the one 64 MHz clock.
-     - decimator rows, pending with the decimator.
+     - decimator_setup_slack, decimator_hold_slack and decimator_route rows (``flow`` bench).
    * - 19
      - The whole modulator on transistors read 66.3 dB at tt and 64.6 dB at ss_hot in a noiseless tone run, with the second harmonic at -77 and -70 dBc. The DAC switch nodes, floating between pulses, were suspected of a charge that depends on the bit before.
      - costs the sndr row
      - The transition-charge bench shows no such charge: its product term is at most 0.003 % of a pulse at the four corners. The shortfall was the simulator's tolerance. With reltol = 1e-4 the same circuit reads 71.5 dB at ss_hot with HD2 at -89 dBc (4096 bits), against 65.5 dB and -71 dBc at the default 1e-3. Discrete-time loops on the sampled pulse responses showed that a smaller k0 costs ff_cold 4 dB, so k0 stays at 0.65. The design notes keep the three attempts.
-     - ``transition`` bench (dac_isi row) at every corner; ``make sine`` at tt and ss_hot at reltol = 1e-4; the sndr row on the model, pending.
+     - ``transition`` bench (dac_isi row) at every corner; ``make sine`` at tt and ss_hot at reltol = 1e-4; the sndr row on the model at every corner.
+   * - 20
+     - One 16384-bit record's SNDR on the model scatters by about 1 dB at -6 dBFS. Ten records at tt (seeds and amplitudes 0.5 to 0.5012) read from 66.7 to 69.7 dB, because the shaped noise near the band edge, which dominates the in-band power, is only a few dozen bins. A single record can put a corner on the wrong side of 66 dB by chance.
+     - costs the sndr row
+     - The ``model`` bench runs four records with their own seeds and averages their noise power, which is a record four times as long, and prints each record's own figure beside the average.
+     - sndr row at every corner.
+   * - 21
+     - The agreement window summed its closing decision, and x1 at decision k already holds every decision before k. An ideal loop then reads mean plus drift off the input by up to 2/800, a quarter of the 0.01 limit, and the transistor benches' first decision is the comparator's own, not the reset latch's, because their clock starts high.
+     - costs a check
+     - The window sums decisions 51 to its closing decision less one. The model's first decision is its comparator's own, as in the transistors.
+     - ``tests/window_test.tcl``; model_agreement row.
 
 No fault was reported in the timing within a period, the common-mode currents, the offset and power budgets, the passive area, overload recovery or the aliasing of the sinc3 decimator.

@@ -545,14 +545,21 @@ proc model_parts {directory} {
     }
 
     # Quantization, model with its noise off
-    lassign [run_model $directory $params quantization 0 0] figures
+    lassign [run_model $directory $params quantization 0 0] figures quantization_output
     set quantization_sndr [dict get $figures sndr_db]
     set quantization [power_of_sndr $quantization_sndr]
     progress "quantization record: SNDR $quantization_sndr dB"
 
     # Metastability, unresolved decisions made random
-    lassign [run_model $directory $params metastable 0 1] figures output
-    set unresolved [read_unresolved $output]
+    # With no unresolved decision the model draws no random bit, so that record would repeat
+    # the quantization record exactly and is not run.
+    set unresolved [read_unresolved $quantization_output]
+    if {$unresolved > 0} {
+        lassign [run_model $directory $params metastable 0 1] figures output
+        set unresolved [read_unresolved $output]
+    } else {
+        progress "no unresolved decision in the quantization record, so the metastable record is the same"
+    }
     set metastable_sndr [dict get $figures sndr_db]
     lassign [metastable_power $quantization [power_of_sndr $metastable_sndr]] metastability note
     progress "metastable record: SNDR $metastable_sndr dB with $unresolved unresolved decisions"

@@ -47,12 +47,23 @@ proc variant {name scales} {
 set k0 [expr {-[value $nominal direct_v] / ([value $nominal sum_gain] * 0.05)}]
 puts [format "k0_nominal = %.4f" $k0]
 
-set cases {}
-foreach offset {-0.1 0.1} {
+# Tone run of make sine, noiseless, at every corner of this sweep
+set cases [list sine_match {}]
+set settings [dict create sine_match {-bits 8192 -settle 150 -amplitude 0.5 -bin 13 -noise 0}]
+if {$env(SIGNOFF_CORNER) ne "tt"} {
+    set offsets {}
+    set gains {}
+    set levels_dbfs {}
+} else {
+    set offsets {-0.1 0.1}
+    set gains {0.7 0.85 1.0 1.2 1.4}
+    set levels_dbfs {-60 -40 -20 -12 -6 -3 -1}
+}
+foreach offset $offsets {
     set label [expr {$offset < 0 ? "k0_minus" : "k0_plus"}]
     lappend cases $label [dict create direct_v [expr {($k0 + $offset) / $k0}]]
 }
-foreach gain {0.7 0.85 1.0 1.2 1.4} {
+foreach gain $gains {
     set label gain_[string map {. p} $gain]
     set scale [expr {1.0 / $gain}]
     lappend cases $label [dict create c1_f $scale c2_f $scale rc2_s $scale]
@@ -60,7 +71,7 @@ foreach gain {0.7 0.85 1.0 1.2 1.4} {
 
 # Input level, in dBFS, at the corner's own parameters
 set levels {}
-foreach level {-60 -40 -20 -12 -6 -3 -1} {
+foreach level $levels_dbfs {
     set label amp_[string map {- m} $level]
     lappend cases $label {}
     dict set levels $label [expr {pow(10.0, $level / 20.0)}]
@@ -75,10 +86,14 @@ foreach {label scales} $cases {
     if {[dict exists $levels $label]} {
         set amplitude [dict get $levels $label]
     }
+    set options "-bits 16384 -settle 256 -amplitude $amplitude -bin 26 -noise 1"
+    if {[dict exists $settings $label]} {
+        set options [dict get $settings $label]
+    }
     set bits [file join $work $label.bits]
     set log [file join $work $label.log]
     exec sh -c "tclsh '[file join $root model run_model.tcl]' -params '$path' -out '$bits' \
-        -bits 16384 -settle 256 -amplitude $amplitude -bin 26 -noise 1 -metastable 1 -seed 1 > '$log' 2>&1 \
+        $options -metastable 1 -seed 1 > '$log' 2>&1 \
         && tclsh '[file join $root model measure.tcl]' '$bits' >> '$log' 2>&1; echo \$? > '$log.rc'" &
     puts "sweep: running $label"
     lappend order $label

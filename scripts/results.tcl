@@ -5,7 +5,7 @@ package require json
 package require csv
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/results.tcl \[-readme FILE\] RUN_FOLDER CONFIG..."
+    puts stderr "usage: tclsh scripts/results.tcl \[-readme FILE | -datasheet FILE\] RUN_FOLDER CONFIG..."
     exit 2
 }
 
@@ -20,22 +20,37 @@ proc read_file {path} {
     return $text
 }
 
-# map each [[spec]] row to its bench figure
+# map each [[spec]] row to its bench figure, and keep its limits and unit
 proc spec_figures {paths} {
+    global limits
     set figures [dict create]
+    set limits [dict create]
     foreach path $paths {
         set name ""
         foreach line [split [read_file $path] "\n"] {
             if {[string trim $line] eq {[[spec]]}} {
                 set name ""
+            } elseif {[regexp {^\s*\[} $line]} {
+                set name ""
             } elseif {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
             } elseif {$name ne "" && [regexp {^\s*figure\s*=\s*"([^"]+)"} $line -> value]} {
                 dict set figures $name $value
+            } elseif {$name ne "" && [regexp {^\s*(min|max|unit|stretch)\s*=\s*"?([^"]+?)"?\s*$} $line -> key value]} {
+                dict set limits $name $key $value
             }
         }
     }
     return $figures
+}
+
+# netlist kind of a figure that a command bench makes
+set command_kinds {
+    model        "model, from block benches with the drawn cells extracted"
+    agreement    "model against the whole modulator, drawn cells extracted"
+    noise_budget "model and .noise of the loop filter"
+    decimator    "RTL in Icarus"
+    flow         "routed layout"
 }
 
 # netlist kind of each row from values.csv
@@ -95,8 +110,12 @@ proc deck_text {path} {
 }
 
 set readme ""
+set datasheet ""
 if {[lindex $argv 0] eq "-readme"} {
     set readme [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+} elseif {[lindex $argv 0] eq "-datasheet"} {
+    set datasheet [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] < 2} usage
@@ -112,6 +131,8 @@ if {![dict exists $report checks spec items]} {
 
 # one line per row
 set table [list "| Row | Bench figure | Worst figure and corner | Netlist | Status |" "|---|---|---|---|---|"]
+set labels [dict create]
+set states [dict create]
 foreach item [dict get $report checks spec items] {
     set name [dict get $item name]
     if {![dict exists $figures $name]} {
@@ -133,7 +154,9 @@ foreach item [dict get $report checks spec items] {
 
     # name the drawn cells that a mixed netlist simulates from their layouts
     set bench [lindex [split [dict get $figures $name] .] 0]
-    if {$netlist eq "schematic" && [dict exists $decks $bench]} {
+    if {[dict exists $command_kinds $bench]} {
+        set netlist [dict get $command_kinds $bench]
+    } elseif {$netlist eq "schematic" && [dict exists $decks $bench]} {
         set text [deck_text [dict get $decks $bench]]
         set used {}
         foreach cell $drawn {
@@ -147,12 +170,78 @@ foreach item [dict get $report checks spec items] {
     }
     set text [string map {| /} [dict get $item text]]
     lappend table "| $name | [dict get $figures $name] | $text | $netlist | $status |"
+    dict set labels $name $netlist
+    dict set states $name $status
 }
 lappend table "" "Verdict of the run: [dict get $report verdict]."
 
-if {$readme eq ""} {
+# Write the datasheet's table of figures: least, typical and greatest over the corners
+proc value_table {run} {
+    global figures limits labels states
+    set values [dict create]
+    set lines [split [string trim [read_file [file join $run spec values.csv]]] "\n"]
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit
+        if {![string is double -strict $value]} {
+            puts stderr "results: row $row has the value '$value' at $where"
+            exit 1
+        }
+        dict lappend values $row [list $where $value $unit]
+    }
+    set rows [list "| Figure | Least | Typical (tt) | Greatest | Limit | Worst at | Bench | Netlist |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach name [dict keys $labels] {
+        if {![dict exists $values $name]} {
+            lappend rows "| $name | | | | | not measured: [dict get $states $name] | [dict get $figures $name] | |"
+            continue
+        }
+        set least ""
+        set greatest ""
+        set typical ""
+        set unit ""
+        foreach entry [dict get $values $name] {
+            lassign $entry where value unit
+            if {$least eq "" || $value < $least} {
+                set least $value
+                set least_at $where
+            }
+            if {$greatest eq "" || $value > $greatest} {
+                set greatest $value
+                set greatest_at $where
+            }
+            if {$where eq "tt"} {
+                set typical $value
+            }
+        }
+        set limit {}
+        set worst_at ""
+        if {[dict exists $limits $name min]} {
+            lappend limit "at least [dict get $limits $name min]"
+            set worst_at $least_at
+        }
+        if {[dict exists $limits $name max]} {
+            lappend limit "at most [dict get $limits $name max]"
+            set worst_at $greatest_at
+        }
+        if {[dict exists $limits $name stretch]} {
+            lappend limit "stretch"
+        }
+        set format {%.4g}
+        set cells [list $name [format $format $least] \
+            [expr {$typical eq "" ? "" : [format $format $typical]}] [format $format $greatest]]
+        lappend cells "[join $limit {, }] $unit" $worst_at [dict get $figures $name] [dict get $labels $name]
+        lappend rows "| [join $cells { | }] |"
+    }
+    return $rows
+}
+
+if {$readme eq "" && $datasheet eq ""} {
     puts [join $table "\n"]
     exit 0
+}
+if {$datasheet ne ""} {
+    set readme $datasheet
+    set table [value_table $run]
 }
 
 # replace the marked section of the README

@@ -60,7 +60,7 @@ Verdict of the run: OPEN.
 
 The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons. In the Netlist column, signoff calls a figure "schematic" whenever any cell of its bench is still a schematic (the OTAs, bias and clock buffer), and the drawn cells that the same bench simulates from their extracted layouts are named beside it. Each drawn cell's own row, with DRC and LVS, is signed off by its own configuration in `signoff/` and ended in SIGNOFF PASS in the same run.
 
-Until the real-number model lands, the SNDR stands on the transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4), which are recorded in `doc/corners.md`.
+The SNDR row stands on the real-number model (`model/hohsigmadelta_model.sv`, run in Icarus), whose parameters are taken at each corner from block simulations with the drawn cells extracted (`model/params.tcl`). Its pulse response is held to the transistors' at every corner, and its bitstream mean to theirs on two DC inputs. The transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4) are recorded in `doc/corners.md` beside the model's. The datasheet, `doc/datasheet.md`, lists every figure with its least, typical and greatest value over the corners.
 
 ## Drawn core
 
@@ -90,7 +90,7 @@ The full scale is proportional to the clock's low time, so a duty-cycle error of
 
 ## Using the project
 
-You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout and the sign-off tool `signoff`, which the project relies on for every check. `make` writes the cell netlists from the schematics and simulates the whole modulator at the typical corner, printing its bitstream mean and supply power. `make test` runs what CI runs: the short tests of the SNDR measurement, then `signoff run` on each drawn cell's configuration and on `signoff/hohsigmadelta.toml` at every corner. `make layout` writes the GDS of the drawn cells into `build/layout`, and `make pictures` renders them. Two longer runs stay outside CI, and their results are recorded in `doc/corners.md`: `make sine` runs the whole modulator with a -6 dBFS tone over 8192 bits at tt and ss_hot (about three hours at reltol = 1e-4), and `make crossings` runs the block benches at the crossed corners and the mismatch samples at the extreme corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (in `FLOW_HOME`, /opt/orfs/flow on the project's machines) and the sign-off tool `signoff`, which the project relies on for every check. `make` writes the cell netlists from the schematics and simulates the whole modulator at the typical corner, printing its bitstream mean and supply power. `make test` runs what CI runs: the short tests of the SNDR measurement, the agreement window and the noise budget, then `signoff run` on each drawn cell's configuration and on `signoff/hohsigmadelta.toml` at every corner, which also runs the model, the decimator's testbench and its OpenROAD flow. `make layout` writes the GDS of the drawn cells into `build/layout`, and `make pictures` renders them. Three longer runs stay outside CI, and their results are recorded in `doc/corners.md`: `make sine` runs the whole modulator with a -6 dBFS tone over 8192 bits at tt and ss_hot (about four hours at reltol = 1e-4 with the core extracted), `make crossings` runs the block benches at the crossed corners and the mismatch samples at the extreme corners, and `make sweep` runs the model over k0, integrator gain and input level. `make plots` installs matplotlib from PyPI into `build/venv` and draws the datasheet's curves from those runs, and `make datasheet` refreshes the datasheet's table from the last sign-off run. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
@@ -98,9 +98,11 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayou
 | src | SPICE levels above the leaves: integrators, loop filter, loop core, top level |
 | benches | ngspice testbenches |
 | layout | Magic scripts of the drawn cells |
-| model | SNDR measurement of a bitstream (sinc3 decimation and sine fit) |
+| model | real-number model and its parameter benches, SNDR measurement of a bitstream, agreement window, noise budget and sweep |
+| rtl | sinc3 decimator |
+| flow | OpenROAD-flow-scripts configuration and constraints of the decimator |
 | signoff | sign-off configurations, the specification's limits and the list of open items |
-| scripts | the README's results table and the layout pictures |
-| sweeps | configurations of the runs outside CI: the tone run, the crossed corners and the mismatch runs |
+| scripts | the README's and the datasheet's results tables, the datasheet's plots and the layout pictures |
+| sweeps | configurations of the runs outside CI: the tone run, the crossed corners, the mismatch runs and the model sweep |
 | doc | design review, design notes, corner runs and layout pictures |
-| tests | tests of the SNDR measurement and planted faults |
+| tests | tests of the SNDR measurement, the agreement window and the noise budget, the decimator's testbench, and planted faults |

@@ -71,3 +71,17 @@ Each entry is a failure met while hohsigmadelta was brought up, with its cause a
 **The RZ gates opened 43 ps after Q settled at ff_cold, against 50 ps.** Drawing the flip-flop and the RZ gates added wire on Q, and the schematic's wire estimates inside rz_gates had stood for the wires between blocks. Those estimates now sit in the loop core and in the timing bench, and CKD's replica of the flip-flop drove only 2 fF where Q drives about 30 fF. The replica now carries half of Q's gate load (PMOS 2.5 um and NMOS 4 um of gates) and half its wire (7 fF). The margin is 92.5 ps at ff_cold and 155 ps at ss_cold, and the pulse delay d grew by 50 ps to 130 ps (rz_delay at most 0.91 ns).
 
 **The StrongARM's first floorplan gave 0.935 ns at ss_cold.** The buffers sat above the core, and the long X and first-buffer wires added 0.26 ns to the schematic's 0.67 ns. The first inverter of each chain now sits in the latch rows beside the cross-coupled pair, which gives 0.896 ns extracted.
+
+## Model
+
+**The model's first pulse response missed the transistors' by 11 % in h1.** Its parameters were first the capacitors' replicas, each integrator's lag from the phase of its AC response at 16 MHz, and the pulse edges d from the timing bench, which reads them at the switch gates. At tt it gave h1 = 112.7 mV, h2 = 145.3 mV and h3 = 193.9 mV against 101.6, 139.0 and 185.2 mV on the pulse bench, a residual of 0.331 against 0.189 and a step 5.3 % large. Three attempts closed the gap.
+
+1. Both integrators were too fast in the model. The transition bench's waveforms, opened at the flip-flop, show x1 stepping by 2.1 % less per DAC1 pulse than C1's replica gives, and x2 by 3 to 4 % less. The model now takes C1, C2 and the time constant of x1 into x2 from those steps, fitted over 24 periods. The step and h2 then agreed within 1 %, but h1 was still 4 % high and the residual 0.259.
+2. The DAC pulses were placed by the charge centroid of each DAC's current (0.78 ns and 1.03 ns after the pulse's ideal centre at tt). That moved h1 only to 105.7 mV, because DAC2's current is flat at 13.25 uA from 0.66 ns after the falling edge and then decays for about 0.2 ns after its end, so a rectangle of the full charge runs 8 % too high while the comparator samples.
+3. Each DAC pulse is now a flat part between the current's half-amplitude edges plus an exponential tail, which together carry the measured charge of each bit pair. At tt this gives h1 = 103.3 mV, h2 = 139.0 mV and h3 = 185.3 mV, and the residual differs by 0.038. The other corners differ by 0.040 (ss_hot), 0.013 (ss_cold) and 0.005 (ff_cold), and the step and h1 agree within 2.6 % everywhere (scratch runs of the model bench on revision 472fb39's files).
+
+The first integrator's output also kicks against each DAC edge by about 30 mV for a fraction of a nanosecond, because the OTA cannot hold its virtual ground while the current steps. The model leaves this out. Its effect on x2, and so on the comparator input, is under 1 mV in the pulse bench.
+
+**The transistors' first decision is not the reset latch's.** The benches start with the clock high, so the comparator decides at once and overwrites the latch's -1 (with the direct path at -1 its input sits 30 mV positive, so the first decision is +1). The model's first decision is now its comparator's own as well, and the loop bench's comment says so.
+
+**A mean over the window's closing decision carried up to 0.0025 FS of error.** x1 at decision k already holds every decision before k, so the agreement bench sums decisions 51 to the closing one less one, and mean plus drift then equals the input for an ideal loop.
