@@ -197,35 +197,48 @@ proc value_table {run} {
         }
         set least ""
         set greatest ""
-        set typical ""
+        set typical {}
         set unit ""
         foreach entry [dict get $values $name] {
             lassign $entry where value unit
             if {$least eq "" || $value < $least} {
                 set least $value
-                set least_at $where
             }
             if {$greatest eq "" || $value > $greatest} {
                 set greatest $value
-                set greatest_at $where
             }
             if {$where eq "tt"} {
-                set typical $value
+                lappend typical $value
             }
         }
+
+        # Take the worst value as the one nearest its limit, and a typical one only where tt gave one
         set limit {}
         set worst_at ""
-        if {[dict exists $limits $name min]} {
-            lappend limit "at least [dict get $limits $name min]"
-            set worst_at $least_at
+        set margin ""
+        foreach entry [dict get $values $name] {
+            lassign $entry where value
+            foreach bound {min max} {
+                if {![dict exists $limits $name $bound]} {
+                    continue
+                }
+                set room [expr {$bound eq "min" ? $value - [dict get $limits $name min]
+                                                : [dict get $limits $name max] - $value}]
+                if {$margin eq "" || $room < $margin} {
+                    set margin $room
+                    set worst_at $where
+                }
+            }
         }
-        if {[dict exists $limits $name max]} {
-            lappend limit "at most [dict get $limits $name max]"
-            set worst_at $greatest_at
+        foreach bound {min max} word {"at least" "at most"} {
+            if {[dict exists $limits $name $bound]} {
+                lappend limit "$word [dict get $limits $name $bound]"
+            }
         }
         if {[dict exists $limits $name stretch]} {
             lappend limit "stretch"
         }
+        set typical [expr {[llength $typical] == 1 ? [lindex $typical 0] : ""}]
         set format {%.4g}
         set cells [list $name [format $format $least] \
             [expr {$typical eq "" ? "" : [format $format $typical]}] [format $format $greatest]]

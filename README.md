@@ -21,7 +21,7 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision 184a1cb, which took 1757 s on 8 cores while two tone runs shared the machine). Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision d1560d0, which took 2642 s on 8 cores while the tone run and the model sweep shared the machine, and ended in SIGNOFF PASS). Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
@@ -29,9 +29,9 @@ The figures below are from the sign-off run (`make test`, here `bash .ci/run` on
 | dc_mean_typical | loop.mean | 0.25 FS (at least 0.23, at most 0.27) at tt | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | dc_mean | loop.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | supply_power | loop.power_mw | 2.39715 mW (at most 7.2) at tt | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
-| sndr | model.sndr_db | there is no [[bench]] named model yet |  | open: the real-number model is not written yet; the Tcl sinc3 measurement is |
+| sndr | model.sndr_db | 67.266 dB (at least 66) at ss_hot; 4 values from 67.266 to 69.188 | model, from block benches with the drawn cells extracted | met |
 | noise | noise.vn_nv | 40.28222 nV/rtHz (at most 45) at ss_hot; 4 values from 31.626 to 40.282 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
-| model_agreement | agreement.mean_error_fs | there is no [[bench]] named agreement yet |  | open: the real-number model is not written yet, and agreement will be judged on raw bits over a record longer than 400 bits |
+| model_agreement | agreement.mean_error_fs | 0.004354 FS (at most 0.01) at ff_cold; 4 values from 0.002503 to 0.004354 | model against the whole modulator, drawn cells extracted | met |
 | comparator_delay | comparator.delay_ns | 0.89604 ns (at most 3) at ss_cold; 4 values from 0.39943 to 0.89604 | schematic, with strongarm, tspc_dff, sum_network extracted | met |
 | ota1_gain | ota1.gain_db | 73.78156 dB (at least 55) at ss_hot; 4 values from 73.782 to 75.853 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
 | ota1_gbw | ota1.gbw_mhz | 112.0011 MHz (at least 80) at ss_hot; 4 values from 112 to 189.89 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
@@ -41,24 +41,28 @@ The figures below are from the sign-off run (`make test`, here `bash .ci/run` on
 | ota2_pm | ota2.pm_deg | 86.1839 deg (at least 55) at ff_cold; 4 values from 86.184 to 95.764 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
 | ota2_cm_pm | ota2.cm_pm_deg | 60.4242 deg (at least 45) at ff_cold; 4 values from 60.424 to 66.617 | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted | met |
 | startup | startup.settle_us | 0.882813 us (at most 2) at ss_cold; 4 values from 0.47656 to 0.88281 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
-| decimator_bench | decimator.failures | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its self-checking bench are not written yet |
-| decimator_words | decimator.words | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its self-checking bench are not written yet |
-| decimator_reset | decimator.unknown_bits | there is no [[bench]] named decimator yet |  | open: sinc3 decimator and its reset test are not written yet |
-| decimator_setup_slack | flow.setup_slack_ns | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
-| decimator_hold_slack | flow.hold_slack_ns | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
-| decimator_route | flow.drc_violations | there is no [[bench]] named flow yet |  | open: decimator has not been through the OpenROAD flow yet |
+| decimator_bench | decimator.failures | 0 (at most 0) at tt | RTL in Icarus | met |
+| decimator_words | decimator.words | 1216 (at least 1000) at tt | RTL in Icarus | met |
+| decimator_reset | decimator.unknown_bits | 0 (at most 0) at tt | RTL in Icarus | met |
+| decimator_setup_slack | flow.setup_slack_ns | 4.302 ns (at least 0) at tt; 2 values from 4.302 to 6.58 | routed layout | met |
+| decimator_hold_slack | flow.hold_slack_ns | 0.223 ns (at least 0) at tt; 2 values from 0.223 to 0.641 | routed layout | met |
+| decimator_route | flow.drc_violations | 0 (at most 0) at tt | routed layout | met |
 | startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | startup_cm | startup.cm_error_mv | 45.6266 mV (at most 60) at ss_cold; 4 values from 7.5708 to 45.627 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | eld_residual | pulse.eld_residual | 0.11389 (at least 0, at most 0.6) at ff_cold; 4 values from 0.11389 to 0.36291 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
+| model_pulse_residual | model.pulse_residual_error | 0.0399 (at most 0.05) at ss_hot; 4 values from 0.0047 to 0.0399 | model, from block benches with the drawn cells extracted | met |
+| model_pulse_step | model.pulse_step_error_pct | 2.567 % (at most 5) at ff_cold; 4 values from 0.114 to 2.567 | model, from block benches with the drawn cells extracted | met |
+| model_pulse_h1 | model.pulse_h1_error_pct | 1.678 % (at most 5) at tt; 4 values from 0.129 to 1.678 | model, from block benches with the drawn cells extracted | met |
+| noise_budget_sndr | noise_budget.budget_sndr_db | 68.091 dB (at least 66) at ss_hot; 4 values from 68.091 to 70.878 | model and .noise of the loop filter | met |
 | dac_isi | transition.isi_pct | 0.00284648 % (at most 0.02) at ff_cold; 4 values from 0.00018797 to 0.0028465 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | rz_delay | timing.d_ns | 0.9082 ns (at most 1.25) at ss_cold; 4 values from 0.4786 to 0.9082 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
 | rz_margin | timing.dclk_margin_ps | 92.5 ps (at least 50) at ff_cold; 4 values from 92.5 to 168.6 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
 | direct_bbm | timing.bbm_ps | 89.1 ps (at least 0) at ff_cold; 4 values from 89.1 to 179.3 | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted | met |
 
-Verdict of the run: OPEN.
+Verdict of the run: PASS.
 <!-- end of results -->
 
-The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch waits for the model. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons. In the Netlist column, signoff calls a figure "schematic" whenever any cell of its bench is still a schematic (the OTAs, bias and clock buffer), and the drawn cells that the same bench simulates from their extracted layouts are named beside it. Each drawn cell's own row, with DRC and LVS, is signed off by its own configuration in `signoff/` and ended in SIGNOFF PASS in the same run.
+The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch (72 dB) is missed at 67.3 dB at ss_hot, which needs a resonator in the loop filter. The three planted faults (direct path reversed, caught by eld_residual; C1 drawn at half its value, caught by sndr; a comb that subtracts the wrong delayed value, caught by decimator_bench) and the layout fault of the summing network were caught in the same run. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons. In the Netlist column, signoff calls a figure "schematic" whenever any cell of its bench is still a schematic (the OTAs, bias and clock buffer), and the drawn cells that the same bench simulates from their extracted layouts are named beside it. Each drawn cell's own row, with DRC and LVS, is signed off by its own configuration in `signoff/` and ended in SIGNOFF PASS in the same run.
 
 The SNDR row stands on the real-number model (`model/hohsigmadelta_model.sv`, run in Icarus), whose parameters are taken at each corner from block simulations with the drawn cells extracted (`model/params.tcl`). Its pulse response is held to the transistors' at every corner, and its bitstream mean to theirs on two DC inputs. The transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4) are recorded in `doc/corners.md` beside the model's. The datasheet, `doc/datasheet.md`, lists every figure with its least, typical and greatest value over the corners.
 

@@ -23,6 +23,32 @@ The second harmonic of the default runs is the simulator's, because it falls by 
 
 `make sine` runs `sweeps/sine.toml`: the whole modulator with the six drawn cells extracted, 8192 bits after 150 settling cycles, the tone at bin 13 (101.5625 kHz), tt and ss_hot in parallel, reltol = 1e-4, and a design target of 68 dB at both corners. The run at revision df3b692 started at 02:29 and had not finished after 2 h 50 min, when this page was last written, so it has no figure yet. The extracted layouts add many small capacitors, and the run takes longer than the schematic runs above. Until it finishes, the 4096-bit runs at reltol = 1e-4 stand (68.1 dB at tt, 71.5 dB at ss_hot, on the first cut's schematics), and the run is listed on `signoff/pending`.
 
+## Model sweep
+
+`make sweep` runs `sweeps/model_sweep.toml` at revision d1560d0: the model's parameters are taken from the block benches at tt (and at ss_hot for the tone run of `make sine`), and each case is one record of the model measured by `model/measure.tcl`. Every case below has the model's noise on, except the tone run of `make sine`, which has it off as the transistor transient does. One record scatters by about 1 dB at -6 dBFS (ten records at tt read from 66.7 to 69.7 dB), so single figures that differ by less than that say little.
+
+| Case | Record | SNDR | Row |
+|---|---|---|---|
+| k0 - 0.1 (0.53) | 16384 bits, bin 26 | 69.3 dB | met |
+| k0 + 0.1 (0.73) | 16384 bits, bin 26 | 69.2 dB | met |
+| integrator gains x 0.7 | 16384 bits, bin 26 | 65.8 dB | missed |
+| integrator gains x 0.85 | 16384 bits, bin 26 | 68.7 dB | met |
+| integrator gains x 1.0 | 16384 bits, bin 26 | 69.1 dB | met |
+| integrator gains x 1.2 | 16384 bits, bin 26 | 68.5 dB | met |
+| integrator gains x 1.4 | 16384 bits, bin 26 | 67.1 dB | met |
+| tone run of make sine, noise off, tt | 8192 bits, bin 13 | 71.7 dB | met |
+| tone run of make sine, noise off, ss_hot | 8192 bits, bin 13 | 67.3 dB | met |
+
+The k0 at tt is 0.631 in units of x2 at the comparator input, taken from the direct-path transient at the comparator clock. Both integrator gains scaled together by 0.7 fall short of 66 dB. The corners themselves span a narrower range: in the sign-off run of revision 472fb39 the model's DAC1-to-x1 gain (charge per pulse over C1) was 0.77 of tt's at ss_hot and 1.34 at ff_cold, and its x1-to-x2 rate 0.77 and 1.35. The sndr row, which takes each corner's own parameters, holds at all four corners.
+
+The level sweep at tt gives the datasheet's curve of SNDR against input amplitude.
+
+| Input | -60 dBFS | -40 dBFS | -20 dBFS | -12 dBFS | -6 dBFS | -3 dBFS | -1 dBFS |
+|---|---|---|---|---|---|---|---|
+| SNDR | 15.3 dB | 35.0 dB | 55.1 dB | 62.7 dB | 66.7 dB | 70.0 dB | 63.4 dB |
+
+At -1 dBFS the second integrator's swing grows and the loop begins to overload, which costs 7 dB against -3 dBFS. The -6 dBFS record of this sweep (66.7 dB) is the lowest of the ten single records at tt, and the model bench averages four records for the sndr row.
+
 ## Crossed corners
 
 `make crossings` (`signoff run sweeps/crossings.toml` at revision df3b692) runs the block benches at corners that cross the specification's ranges, with the six drawn cells extracted and the OTAs, bias and clock buffer as schematics. The run ended in SIGNOFF PASS, and no block stopped working or missed a row.

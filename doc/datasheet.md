@@ -42,30 +42,68 @@ The corners that every figure below is held at are tt (1.80 V, 27 C), ss_cold (1
 
 ## Performance
 
-FIGURES_TEXT
+At -6 dBFS and 101.5625 kHz the model gives an SNDR of 69.2 dB at tt, 68.8 dB at ss_cold and ff_cold, and 67.3 dB at ss_hot, each the average noise power of four records of 16384 bits with the model's thermal noise on. The modulator is limited by quantization noise. The noise budget at tt splits the in-band noise into quantization (61.4 nV/rtHz equivalent, from the model with its noise off), OTA1 (27.8 nV/rtHz), the input and source resistors (16.3 nV/rtHz), the DAC resistors (16.3 nV/rtHz), OTA2 (3.4 nV/rtHz) and the rest (4.5 nV/rtHz), and no decision was left unresolved at the retiming edge, so comparator metastability adds nothing. The supply power is 2.40 mW at tt.
 
-The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (RUN_NAME). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing.
+The decimator's flow rows hold two values each, one for the slow corner (ss, 100 C, 1.60 V) and one for the fast corner (ff, -40 C, 1.95 V) of the routed block, which the sign-off tool files under tt. The least setup slack (4.30 ns) is the slow corner's and the least hold slack (0.22 ns) the fast corner's.
+
+The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision d1560d0, which took 2642 s on 8 cores and ended in SIGNOFF PASS). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
+| Figure | Least | Typical (tt) | Greatest | Limit | Worst at | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| dc_mean_typical | 0.25 | 0.25 | 0.25 | at least 0.23, at most 0.27 FS | tt | loop.mean | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| dc_mean | 0.24 | 0.25 | 0.25 | at least 0.23, at most 0.27 FS | ff_cold | loop.mean | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| supply_power | 2.397 | 2.397 | 2.397 | at most 7.2 mW | tt | loop.power_mw | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| sndr | 67.27 | 69.19 | 69.19 | at least 66 dB | ss_hot | model.sndr_db | model, from block benches with the drawn cells extracted |
+| noise | 31.63 | 36 | 40.28 | at most 45 nV/rtHz | ss_hot | noise.vn_nv | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| model_agreement | 0.002503 | 0.002503 | 0.004354 | at most 0.01 FS | ff_cold | agreement.mean_error_fs | model against the whole modulator, drawn cells extracted |
+| comparator_delay | 0.3994 | 0.5266 | 0.896 | at most 3.0 ns | ss_cold | comparator.delay_ns | schematic, with strongarm, tspc_dff, sum_network extracted |
+| ota1_gain | 73.78 | 74.81 | 75.85 | at least 55 dB | ss_hot | ota1.gain_db | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| ota1_gbw | 112 | 143.8 | 189.9 | at least 80 MHz | ss_hot | ota1.gbw_mhz | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| ota1_pm | 59.81 | 65.99 | 71.42 | at least 55 deg | ff_cold | ota1.pm_deg | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| offset | -1.787 |  | 1.575 | at least -15, at most 15 mV | tt, 3sigma of 30 samples | offset.vos_mv | schematic, with dac_switch extracted |
+| ota1_cm_pm | 61.47 | 66.19 | 66.8 | at least 45 deg | ss_cold | ota1.cm_pm_deg | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| ota2_pm | 86.18 | 88.49 | 95.76 | at least 55 deg | ff_cold | ota2.pm_deg | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| ota2_cm_pm | 60.42 | 64.95 | 66.62 | at least 45 deg | ff_cold | ota2.cm_pm_deg | schematic, with strongarm, sum_network, dac_switch, dac_switch_small extracted |
+| startup | 0.4766 | 0.4766 | 0.8828 | at most 2.0 us | ss_cold | startup.settle_us | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| decimator_bench | 0 | 0 | 0 | at most 0  | tt | decimator.failures | RTL in Icarus |
+| decimator_words | 1216 | 1216 | 1216 | at least 1000  | tt | decimator.words | RTL in Icarus |
+| decimator_reset | 0 | 0 | 0 | at most 0  | tt | decimator.unknown_bits | RTL in Icarus |
+| decimator_setup_slack | 4.302 |  | 6.58 | at least 0 ns | tt | flow.setup_slack_ns | routed layout |
+| decimator_hold_slack | 0.223 |  | 0.641 | at least 0 ns | tt | flow.hold_slack_ns | routed layout |
+| decimator_route | 0 | 0 | 0 | at most 0  | tt | flow.drc_violations | routed layout |
+| startup_mean | 0.24 | 0.245 | 0.25 | at least 0.23, at most 0.27 FS | ff_cold | startup.mean | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| startup_cm | 7.571 | 13.21 | 45.63 | at most 60 mV | ss_cold | startup.cm_error_mv | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| eld_residual | 0.1139 | 0.1889 | 0.3629 | at least 0, at most 0.6  | ff_cold | pulse.eld_residual | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| model_pulse_residual | 0.0047 | 0.0378 | 0.0399 | at most 0.05  | ss_hot | model.pulse_residual_error | model, from block benches with the drawn cells extracted |
+| model_pulse_step | 0.114 | 0.114 | 2.567 | at most 5 % | ff_cold | model.pulse_step_error_pct | model, from block benches with the drawn cells extracted |
+| model_pulse_h1 | 0.129 | 1.678 | 1.678 | at most 5 % | tt | model.pulse_h1_error_pct | model, from block benches with the drawn cells extracted |
+| noise_budget_sndr | 68.09 | 70.88 | 70.88 | at least 66 dB | ss_hot | noise_budget.budget_sndr_db | model and .noise of the loop filter |
+| dac_isi | 0.000188 | 0.0005483 | 0.002846 | at most 0.02 % | ff_cold | transition.isi_pct | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted |
+| rz_delay | 0.4786 | 0.6281 | 0.9082 | at most 1.25 ns | ss_cold | timing.d_ns | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted |
+| rz_margin | 92.5 | 121.5 | 168.6 | at least 50 ps | ff_cold | timing.dclk_margin_ps | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted |
+| direct_bbm | 89.1 | 120.5 | 179.3 | at least 0 ps | ff_cold | timing.bbm_ps | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted |
 <!-- end of results -->
 
-UNMET_TEXT
+Every binding row is met. Two stretch rows are missed and gate nothing. SNDR of 72 dB is missed at every corner (67.3 dB to 69.2 dB), because a second-order loop with a one-bit quantizer at OSR 64 is near 70 dB before any noise. A resonator that moves the noise transfer function's zeros into the band would add about 3.5 dB and is not built. Noise of 32 nV/rtHz is missed at 40.3 nV/rtHz (ss_hot), because OTA1's flicker noise needs the chopped first integrator, which is not built either.
+
+The model's SNDR at ss_hot (67.3 dB) lies below the design target of 68 dB, though 1.3 dB above the limit. At -1 dBFS the model reads 63.4 dB, so the 66 dB figure holds for inputs up to about -3 dBFS, not for full scale.
 
 ## Curves
 
-SPECTRUM_TEXT
+The spectrum below is one record of the model at tt with its noise on (16384 bits, -6 dBFS at 101.5625 kHz, from `make sweep`). It is the lowest of ten single records at tt, so it shows the noise floor at its worst. The noise rises at 40 dB per decade beyond the band, as a second-order loop shapes it, and the third harmonic stays below -78 dBc.
 
 ![Output spectrum](img/spectrum.png)
 
-AMPLITUDE_TEXT
+SNDR rises by 20 dB per decade of input level up to -6 dBFS. At -1 dBFS the second integrator's swing grows and the loop begins to overload, which costs about 7 dB against -3 dBFS, so you should keep the input at -3 dBFS or below. The model points are single records at tt from `make sweep`, and one record scatters by about 1 dB. The transistor points are the noiseless transient of `make sine`, where it has finished (doc/corners.md).
 
 ![SNDR against input amplitude](img/sndr_amplitude.png)
 
-NOISE_TEXT
+The input-referred noise comes from `.noise` of the loop filter with its DAC resistors connected, summing network and comparator as loads. ngspice has no periodic noise analysis, so this is an estimate for a clocked circuit. Flicker noise of OTA1's input pair sets the rise below about 100 kHz.
 
 ![Input-referred noise density](img/noise_density.png)
 
-PULSE_TEXT
+The pulse response shows the comparator input at the three clock edges after one flipped decision, with the loop opened at the flip-flop. Filled markers are the transistors (`pulse` deck, drawn cells extracted) and open markers the model with its parameters from the block benches at the same corner. The first sample carries the direct path, which compensates the part of each RZ pulse that runs past the next sampling instant.
 
 ![Pulse response](img/pulse_response.png)
 
