@@ -89,6 +89,22 @@ Every binding row is met. Two stretch rows are missed and gate nothing. SNDR of 
 
 The model's SNDR at ss_hot (67.3 dB) lies below the design target of 68 dB, though 1.3 dB above the limit. At -1 dBFS the model reads 63.4 dB, so the 66 dB figure holds for inputs up to about -3 dBFS, not for full scale.
 
+## Sensitivity
+
+`make sweep` runs the model at tt with one parameter moved at a time (revision d1560d0, one record of 16384 bits each, noise on, so each figure scatters by about 1 dB). k0 is the direct path's weight at the comparator input in units of x2, 0.631 at tt.
+
+| Change | SNDR |
+|---|---|
+| none | 69.1 dB |
+| k0 - 0.1 | 69.3 dB |
+| k0 + 0.1 | 69.2 dB |
+| both integrator gains x 0.7 | 65.8 dB |
+| both integrator gains x 0.85 | 68.7 dB |
+| both integrator gains x 1.2 | 68.5 dB |
+| both integrator gains x 1.4 | 67.1 dB |
+
+The corners move the integrator gains by 0.77 (ss_hot) to 1.35 (ff_cold) of tt's, inside the range where the loop holds 66 dB. A gain of 0.7, beyond the slow corner, falls 0.2 dB short.
+
 ## Curves
 
 The spectrum below is one record of the model at tt with its noise on (16384 bits, -6 dBFS at 101.5625 kHz, from `make sweep`). It is the lowest of ten single records at tt, so it shows the noise floor at its worst. The noise rises at 40 dB per decade beyond the band, as a second-order loop shapes it, and the third harmonic stays below -78 dBc.

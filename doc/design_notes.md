@@ -78,10 +78,14 @@ Each entry is a failure met while hohsigmadelta was brought up, with its cause a
 
 1. Both integrators were too fast in the model. The transition bench's waveforms, opened at the flip-flop, show x1 stepping by 2.1 % less per DAC1 pulse than C1's replica gives, and x2 by 3 to 4 % less. The model now takes C1, C2 and the time constant of x1 into x2 from those steps, fitted over 24 periods. The step and h2 then agreed within 1 %, but h1 was still 4 % high and the residual 0.259.
 2. The DAC pulses were placed by the charge centroid of each DAC's current (0.78 ns and 1.03 ns after the pulse's ideal centre at tt). That moved h1 only to 105.7 mV, because DAC2's current is flat at 13.25 uA from 0.66 ns after the falling edge and then decays for about 0.2 ns after its end, so a rectangle of the full charge runs 8 % too high while the comparator samples.
-3. Each DAC pulse is now a flat part between the current's half-amplitude edges plus an exponential tail, which together carry the measured charge of each bit pair. At tt this gives h1 = 103.3 mV, h2 = 139.0 mV and h3 = 185.3 mV, and the residual differs by 0.038. The other corners differ by 0.040 (ss_hot), 0.013 (ss_cold) and 0.005 (ff_cold), and the step and h1 agree within 2.6 % everywhere (scratch runs of the model bench on revision 472fb39's files).
+3. Each DAC pulse is now a flat part between the current's half-amplitude edges plus an exponential tail, which together carry the measured charge of each bit pair. At tt this gives h1 = 103.3 mV, h2 = 139.0 mV and h3 = 185.3 mV, and the residual differs by 0.038. The other corners differ by 0.040 (ss_hot), 0.013 (ss_cold) and 0.005 (ff_cold), and the step and h1 agree within 2.6 % everywhere (sign-off run of d1560d0).
 
 The first integrator's output also kicks against each DAC edge by about 30 mV for a fraction of a nanosecond, because the OTA cannot hold its virtual ground while the current steps. The model leaves this out. Its effect on x2, and so on the comparator input, is under 1 mV in the pulse bench.
 
 **The transistors' first decision is not the reset latch's.** The benches start with the clock high, so the comparator decides at once and overwrites the latch's -1 (with the direct path at -1 its input sits 30 mV positive, so the first decision is +1). The model's first decision is now its comparator's own as well, and the loop bench's comment says so.
 
 **A mean over the window's closing decision carried up to 0.0025 FS of error.** x1 at decision k already holds every decision before k, so the agreement bench sums decisions 51 to the closing one less one, and mean plus drift then equals the input for an ideal loop.
+
+**One record's SNDR scattered by about 1 dB.** Ten records of the model at tt, differing only in seed or by 0.2 % in amplitude, read from 66.7 to 69.7 dB, and even noiseless records moved by 3.5 dB for a 0.2 % change of amplitude. The in-band noise of a second-order loop piles up in the few dozen bins below 500 kHz, so one record estimates its power poorly. The model bench now averages the noise power of four records (sign-off run of d1560d0: 67.3 dB at ss_hot, the lowest corner, from records of 66.5 to 68.2 dB). The noise budget's first row compared its parts' sum with a single noisy record and failed by chance at 1.8 dB (tt) and 2.3 dB (ff_cold) in the run of 472fb39; it now holds the budget's own SNDR to the limit.
+
+**The modulator is limited by quantization.** The noise budget puts the quantization part at 61 to 89 nV/rtHz equivalent over the corners, against 32 to 41 nV/rtHz from the resistors and OTAs. No decision was left unresolved at the retiming edge at any corner, because the comparator's regeneration time constant is 27 ps to 77 ps over the corners and its delay at 5 mV 0.4 ns to 0.9 ns of the 7.8 ns available.
