@@ -249,15 +249,15 @@ def load_sndr(arguments):
     # Take each finished transistor run and leave out the others
     transistors = {}
     for corner in SINE_CORNERS:
-        path = os.path.join(arguments.sine, corner, "run.log")
+        path = os.path.join(arguments.sine, corner, "post.log")
         if not os.path.isfile(path):
             say(f"note: no {path}, the {corner} transistor point is left out")
             continue
-        text = read_text(path, "sine run log")
+        text = read_text(path, "sine measurement log")
         if not re.search(r"^\s*sndr_db\b", text, flags=re.M):
             say(f"note: {path} has no sndr_db yet, the {corner} transistor point is left out")
             continue
-        transistors[corner] = read_figures(path, ["sndr_db"], "sine run log")["sndr_db"]
+        transistors[corner] = read_figures(path, ["sndr_db"], "sine measurement log")["sndr_db"]
         say(f"SNDR: transistors at {corner} {transistors[corner]:.2f} dB from {path}")
     sources = [os.path.dirname(arguments.sweep_log)] + [arguments.sine] * bool(transistors)
     return {

@@ -21,7 +21,7 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision d1560d0, which took 2642 s on 8 cores while the tone run and the model sweep shared the machine, and ended in SIGNOFF PASS). Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` on a clean clone of revision f267ed3, which took 2795 s on 8 cores while the tone run shared the machine, and ended in SIGNOFF PASS; the run of d1560d0 gave the same figures). Each names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias and clock buffer are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
@@ -64,7 +64,7 @@ Verdict of the run: PASS.
 
 The stretch rows are printed and gate nothing. In the same run noise_stretch (32 nV/rtHz) is missed at 40.3 nV/rtHz at ss_hot, which needs the chopped first integrator, and sndr_stretch (72 dB) is missed at 67.3 dB at ss_hot, which needs a resonator in the loop filter. The three planted faults (direct path reversed, caught by eld_residual; C1 drawn at half its value, caught by sndr; a comb that subtracts the wrong delayed value, caught by decimator_bench) and the layout fault of the summing network were caught in the same run. Rows not yet met or not yet built are listed in `signoff/pending`, with their reasons. In the Netlist column, signoff calls a figure "schematic" whenever any cell of its bench is still a schematic (the OTAs, bias and clock buffer), and the drawn cells that the same bench simulates from their extracted layouts are named beside it. Each drawn cell's own row, with DRC and LVS, is signed off by its own configuration in `signoff/` and ended in SIGNOFF PASS in the same run.
 
-The SNDR row stands on the real-number model (`model/hohsigmadelta_model.sv`, run in Icarus), whose parameters are taken at each corner from block simulations with the drawn cells extracted (`model/params.tcl`). Its pulse response is held to the transistors' at every corner, and its bitstream mean to theirs on two DC inputs. The transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4) are recorded in `doc/corners.md` beside the model's. The datasheet, `doc/datasheet.md`, lists every figure with its least, typical and greatest value over the corners.
+The SNDR row stands on the real-number model (`model/hohsigmadelta_model.sv`, run in Icarus), whose parameters are taken at each corner from block simulations with the drawn cells extracted (`model/params.tcl`). Its pulse response is held to the transistors' at every corner, and its bitstream mean to theirs on two DC inputs. The transistor tone runs of `make sine` (noiseless transient, -6 dBFS at 101.5625 kHz, 8192 bits at reltol = 1e-4) gave 70.2 dB at tt and 70.3 dB at ss_hot, and are recorded in `doc/corners.md` beside the model's with its noise off (69.8 dB and 67.8 dB over eight records). The 2.5 dB between them at ss_hot is not explained yet and stands on `signoff/pending`. The datasheet, `doc/datasheet.md`, lists every figure with its least, typical and greatest value over the corners.
 
 ## Drawn core
 

@@ -21,7 +21,25 @@ The second harmonic of the default runs is the simulator's, because it falls by 
 
 ### make sine
 
-`make sine` runs `sweeps/sine.toml`: the whole modulator with the six drawn cells extracted, 8192 bits after 150 settling cycles, the tone at bin 13 (101.5625 kHz), tt and ss_hot in parallel, reltol = 1e-4, and a design target of 68 dB at both corners. The run at revision df3b692 started at 02:29 and had not finished after 2 h 50 min, when this page was last written, so it has no figure yet. The extracted layouts add many small capacitors, and the run takes longer than the schematic runs above. Until it finishes, the 4096-bit runs at reltol = 1e-4 stand (68.1 dB at tt, 71.5 dB at ss_hot, on the first cut's schematics), and the run is listed on `signoff/pending`.
+`make sine` runs `sweeps/sine.toml`: the whole modulator with the six drawn cells extracted, 8192 bits after 150 settling cycles, the tone at bin 13 (101.5625 kHz), tt and ss_hot in parallel, reltol = 1e-4, and a design target of 68 dB at both corners. The run on revision f2e58d7 (whose circuit is that of df3b692 and of the sign-off runs that the README names) started at 12:10 and ended after 3 h 18 min, sharing the machine with the sign-off runs.
+
+| Corner | SNDR | Tone | HD2 | HD3 |
+|---|---|---|---|---|
+| tt | 70.2 dB | -6.18 dBFS | -94.9 dBc | -78.2 dBc |
+| ss_hot | 70.3 dB | -6.06 dBFS | -90.4 dBc | -81.9 dBc |
+
+Both corners meet the 68 dB target. The second harmonic lies at -90 dBc or below, where the first cut's runs at the default tolerance had -71 to -74 dBc, and the third harmonic sets the distortion at tt.
+
+### Model against make sine
+
+The model ran the same tone, record length and measurement with its noise off (`make sweep`, sweeps/model_sweep.toml, revision d1560d0), with its parameters from the block benches at tt and ss_hot. Because one noiseless record moves by up to 3.5 dB for a 0.2 % change of amplitude, the model was also run at eight amplitudes within 0.3 % of -6 dBFS (scratch runs of `model/run_model.tcl` on the same parameters, seed 1), and their noise power averaged.
+
+| Corner | Transistors, one record | Model, same record | Model, eight records | Model, range of the eight |
+|---|---|---|---|---|
+| tt | 70.2 dB | 71.7 dB | 69.8 dB | 68.6 to 71.7 dB |
+| ss_hot | 70.3 dB | 67.3 dB | 67.8 dB | 66.0 to 69.3 dB |
+
+At tt the model lies within 0.4 dB of the transistors on the average of eight records. At ss_hot it reads 2.5 dB lower, more than the 1.5 dB the model is allowed. The model errs on the low side there, so the sndr row at ss_hot (67.3 dB on the model) does not overstate the circuit, but the cause is not found yet. Two candidates remain: the transistors' single record may sit high in its own scatter (the model's records span 3.3 dB), and the model's pulse-response residual at ss_hot is 0.040 above the transistors', the largest of the four corners, which means a weaker excess-loop-delay compensation in the model than in the circuit. Settling it needs several transistor records at ss_hot (about three hours each) or a model tuned on the residual. It is listed on `signoff/pending` as model_sine_ss_hot.
 
 ## Model sweep
 
@@ -38,6 +56,8 @@ The second harmonic of the default runs is the simulator's, because it falls by 
 | integrator gains x 1.4 | 16384 bits, bin 26 | 67.1 dB | met |
 | tone run of make sine, noise off, tt | 8192 bits, bin 13 | 71.7 dB | met |
 | tone run of make sine, noise off, ss_hot | 8192 bits, bin 13 | 67.3 dB | met |
+
+The last two rows are compared with the transistors under make sine above.
 
 The k0 at tt is 0.631 in units of x2 at the comparator input, taken from the direct-path transient at the comparator clock. Both integrator gains scaled together by 0.7 fall short of 66 dB. The corners themselves span a narrower range: in the sign-off run of revision 472fb39 the model's DAC1-to-x1 gain (charge per pulse over C1) was 0.77 of tt's at ss_hot and 1.34 at ff_cold, and its x1-to-x2 rate 0.77 and 1.35. The sndr row, which takes each corner's own parameters, holds at all four corners.
 

@@ -46,7 +46,7 @@ At -6 dBFS and 101.5625 kHz the model gives an SNDR of 69.2 dB at tt, 68.8 dB at
 
 The decimator's flow rows hold two values each, one for the slow corner (ss, 100 C, 1.60 V) and one for the fast corner (ff, -40 C, 1.95 V) of the routed block, which the sign-off tool files under tt. The least setup slack (4.30 ns) is the slow corner's and the least hold slack (0.22 ns) the fast corner's.
 
-The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision d1560d0, which took 2642 s on 8 cores and ended in SIGNOFF PASS). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing.
+The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision f267ed3, which took 2795 s on 8 cores and ended in SIGNOFF PASS; the run of d1560d0 gave the same figures). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Figure | Least | Typical (tt) | Greatest | Limit | Worst at | Bench | Netlist |
@@ -87,7 +87,18 @@ The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.
 
 Every binding row is met. Two stretch rows are missed and gate nothing. SNDR of 72 dB is missed at every corner (67.3 dB to 69.2 dB), because a second-order loop with a one-bit quantizer at OSR 64 is near 70 dB before any noise. A resonator that moves the noise transfer function's zeros into the band would add about 3.5 dB and is not built. Noise of 32 nV/rtHz is missed at 40.3 nV/rtHz (ss_hot), because OTA1's flicker noise needs the chopped first integrator, which is not built either.
 
-The model's SNDR at ss_hot (67.3 dB) lies below the design target of 68 dB, though 1.3 dB above the limit. At -1 dBFS the model reads 63.4 dB, so the 66 dB figure holds for inputs up to about -3 dBFS, not for full scale.
+The model's SNDR at ss_hot (67.3 dB) lies below the design target of 68 dB, though 1.3 dB above the limit.
+
+### Model beside the transistors
+
+The whole modulator on transistors, with the drawn cells extracted, was run with the same tone over 8192 bits at tt and ss_hot (`make sine`, revision f2e58d7, reltol = 1e-4). Its transient holds no device noise, so the model is compared with its noise off on the same record length and measurement (`make sweep`, revision d1560d0), and also averaged over eight records at amplitudes within 0.3 % of -6 dBFS, because one noiseless record moves by up to 3.5 dB.
+
+| Corner | Transistors | Model, same record | Model, eight records |
+|---|---|---|---|
+| tt | 70.2 dB | 71.7 dB | 69.8 dB |
+| ss_hot | 70.3 dB | 67.3 dB | 67.8 dB |
+
+At tt the two agree within 0.4 dB. At ss_hot the model reads 2.5 dB below the transistors, so its sndr figure there is on the safe side, but the difference is larger than the 1.5 dB that the model is allowed and its cause is not found. The transistors' one record may sit high in its scatter, or the model may compensate the excess loop delay too weakly at ss_hot, where its pulse-response residual lies 0.040 above the transistors'. Both the comparison and the eight records are in doc/corners.md. At -1 dBFS the model reads 63.4 dB, so the 66 dB figure holds for inputs up to about -3 dBFS, not for full scale.
 
 ## Sensitivity
 

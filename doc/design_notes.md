@@ -89,3 +89,5 @@ The first integrator's output also kicks against each DAC edge by about 30 mV fo
 **One record's SNDR scattered by about 1 dB.** Ten records of the model at tt, differing only in seed or by 0.2 % in amplitude, read from 66.7 to 69.7 dB, and even noiseless records moved by 3.5 dB for a 0.2 % change of amplitude. The in-band noise of a second-order loop piles up in the few dozen bins below 500 kHz, so one record estimates its power poorly. The model bench now averages the noise power of four records (sign-off run of d1560d0: 67.3 dB at ss_hot, the lowest corner, from records of 66.5 to 68.2 dB). The noise budget's first row compared its parts' sum with a single noisy record and failed by chance at 1.8 dB (tt) and 2.3 dB (ff_cold) in the run of 472fb39; it now holds the budget's own SNDR to the limit.
 
 **The modulator is limited by quantization.** The noise budget puts the quantization part at 61 to 89 nV/rtHz equivalent over the corners, against 32 to 41 nV/rtHz from the resistors and OTAs. No decision was left unresolved at the retiming edge at any corner, because the comparator's regeneration time constant is 27 ps to 77 ps over the corners and its delay at 5 mV 0.4 ns to 0.9 ns of the 7.8 ns available.
+
+**The model reads 2.5 dB below the transistors at ss_hot with its noise off.** `make sine` gave 70.2 dB at tt and 70.3 dB at ss_hot on one record each, and the model on the same record gave 71.7 dB and 67.3 dB, or 69.8 dB and 67.8 dB averaged over eight records at amplitudes within 0.3 % of -6 dBFS. The tt figures agree. At ss_hot the model errs on the low side, so the sndr row does not overstate the circuit there, but the cause is not found and the item is on `signoff/pending`. The model's pulse-response residual at ss_hot lies 0.040 above the transistors', the most of the four corners, and the transistors' single record may sit high in its own scatter.
