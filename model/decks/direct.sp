@@ -32,10 +32,12 @@ xsa ckc cip cin decp decn vdd vss strongarm
 * DAC1 and DAC2 switches as the gate load
 xdac1 up dnb dn upb d1p d1n vrefp vrefn vss dac_switch
 xdac2 up dnb dn upb d2p d2n vrefp vrefn vss dac_switch_small
-r1p d1p 0 8k
-r1n d1n 0 8k
-r2p d2p 0 75k
-r2n d2n 0 75k
+* each DAC resistor returns to a virtual ground at 0.9 V, so the references carry their real load
+vcm vcm 0 0.9
+r1p d1p vcm 8k
+r1n d1n vcm 8k
+r2p d2p vcm 75k
+r2n d2n vcm 75k
 
 * wire estimates of the loop core
 cw_cip cip vss 10f
