@@ -125,8 +125,8 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
    * - 23
      - A boosted gate at VCM + VDD over a p-well at VSS, an uncascoded pull-down in a driver, or a boost PMOS with its well on the top plate and its gate at 0 V puts up to 2.88 V across a 1.8 V device at ff_cold.
      - breaks the design (device stress)
-     - Each main switch sits in an isolated p-well tied to its source, the bottom-plate switch in one tied to the bottom plate, the gate pull-downs are cascoded by an NMOS with its gate at VDD, and the top-plate PMOS devices keep their wells on the top plate. Each bottom-plate hold rises only once its gate is down, and both phases stay low until the divider runs, so every bootstrap capacitor has charged before its switch turns on and OTA1's inputs no longer float over the ramp. Every device stays under 1.92 V at tt, ss_cold and ss_hot. At ff_cold, where VDD is 1.98 V itself, the overshoot of CMOS edges in the drivers and the divider reaches 2.09 V; the row is on ``signoff/pending`` with four recorded attempts (design notes, Chopper stress).
-     - chopper_stress row at every corner, unmet at ff_cold (``stress`` bench, every transistor of the chopper and its divider over the supply ramp with the references present and in operation); the bench prints the forward bias and current of every isolated well's junctions.
+     - Each main switch sits in an isolated p-well tied to its source, the bottom-plate switch in one tied to the bottom plate, the gate pull-downs are cascoded by an NMOS with its gate at VDD, and the top-plate PMOS devices keep their wells on the top plate. Each bottom-plate hold rises only once its gate is down, and both phases stay low until the divider runs, so every bootstrap capacitor has charged before its switch turns on; until CLK runs every chopper switch is off, and OTA1's inputs and second-stage gates float. Every device stays under 1.92 V at tt, ss_cold and ss_hot. At a 1.98 V supply, VDD itself, the overshoot of CMOS edges in the drivers and the divider exceeds the row, hot as well as cold; at ff_cold, the stress bench's one corner at 1.98 V, it reaches 2.09 V. The row is on ``signoff/pending`` with four recorded attempts (design notes, Chopper stress).
+     - chopper_stress row at every corner, unmet at ff_cold, its one 1.98 V corner (``stress`` bench, every transistor of the chopper and its divider over the supply ramp with the references present and in operation); the bench prints the forward bias and current of every isolated well's junctions.
    * - 24
      - Translating the loop filter's closed-loop noise contributions by the chopper carries the noise gain at f - n fchop and the second stage, and reads 0.93 to 3.9 times the right power depending on where the sum stops.
      - costs a check
@@ -157,5 +157,10 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - costs a check
      - The window sums decisions 51 to its closing decision less one. The model's first decision is its comparator's own, as in the transistors.
      - ``tests/window_test.tcl``; model_agreement row.
+   * - 30
+     - The datasheet said OTA1's inputs never float, tied chopper_stress to ff_cold alone, and gave startup without its 1 us ramp.
+     - misleads
+     - Each statement restated.
+     - Read against the chopper's schematic script and the startup bench.
 
 No fault was reported in the timing within a period, the common-mode currents, the offset and power budgets, the passive area, overload recovery or the aliasing of the sinc3 decimator.

@@ -30,7 +30,7 @@ make test    # what CI runs: every configuration in signoff/ at every corner: ab
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision d7da5e4, which took 2678 s on 8 cores and 260 minutes of user time, and ended in SIGNOFF OPEN with every configuration at PASS or OPEN; four tone runs of `make sine` were stopped while its benches ran and resumed for its last 10 minutes, when the planted faults ran). The one open item is chopper_stress at ff_cold, which is listed in `signoff/pending` with its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision d7da5e4, which took 2678 s on 8 cores and 260 minutes of user time, and ended in SIGNOFF OPEN with every configuration at PASS or OPEN; four tone runs of `make sine` were stopped while its benches ran and resumed for its last 10 minutes, when the planted faults ran). The one open item is chopper_stress, missed at a 1.98 V supply, hot as well as cold, and run at ff_cold, the stress bench's one corner at 1.98 V; it is listed in `signoff/pending` with its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The startup figure counts from the end of a 1 us supply ramp, and the datasheet gives its definition. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |

@@ -125,7 +125,7 @@ The row chopper_stress holds every gate-source, gate-drain, gate-body and drain-
 | hold sense per plate, 7 x 7 um, 5.5 um switch, no ready (scratch run of e24457c) | 1.903 V | 2.071 V | 1.812 V | 2.096 V |
 | hold sense and ready, now in the design (dbcc87c) | 1.906 V | 1.919 V | 1.853 V | 2.091 V |
 
-Nine more variants of drive strength, capacitor size, presets and delay, run on scratch copies of e24457c, gave 2.082 to 2.128 V at ff_cold. At ff_cold the supply is 1.98 V, the limit itself: any device whose terminals span the rails reaches it, and the overshoot of a CMOS output over the rail while its input switches (0.08 to 0.11 V here, through the gate-drain capacitance) exceeds it. The largest figures sit on plain inverters of the divider (2.077 V) as much as on the switch drivers (2.091 V), so no resizing of the chopper alone brings the row under 1.98 V. The row stays on `signoff/pending` with its best figure. The next step is to run the divider and the switch drivers from a local supply some 0.1 V under VDD at the fast corner.
+Nine more variants of drive strength, capacitor size, presets and delay, run on scratch copies of e24457c, gave 2.082 to 2.128 V at ff_cold. At ff_cold the supply is 1.98 V, the limit itself, and so it is at any 1.98 V supply, hot or cold; the stress bench runs no hot fast corner. Any device whose terminals span the rails reaches it, and the overshoot of a CMOS output over the rail while its input switches (0.08 to 0.11 V here, through the gate-drain capacitance) exceeds it. The largest figures sit on plain inverters of the divider (2.077 V) as much as on the switch drivers (2.091 V), so no resizing of the chopper alone brings the row under 1.98 V. The row stays on `signoff/pending` with its best figure. The next step is to run the divider and the switch drivers from a local supply that stays some 0.1 V under VDD when VDD is 1.98 V.
 
 ## CI time
 
