@@ -4,7 +4,7 @@ hohsigmadelta is a second-order continuous-time low-pass delta-sigma modulator f
 
 ```
 make         # netlists, drawn cells, then the whole modulator at tt: about 4 min
-make test    # what CI runs: every configuration in signoff/ at every corner: about 45 min on 8 cores
+make test    # what CI runs: every configuration in signoff/ at every corner: 45 to 70 min on 8 cores
 ```
 
 `make` prints the transient's progress each simulated microsecond and ends with the bitstream mean and the supply power, each against its limit. Only a last line of SIGNOFF PASS from `make test` is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
@@ -30,7 +30,7 @@ make test    # what CI runs: every configuration in signoff/ at every corner: ab
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision d7da5e4, which took 2678 s on 8 cores and 260 minutes of user time, and ended in SIGNOFF OPEN with every configuration at PASS or OPEN; four tone runs of `make sine` were stopped while its benches ran and resumed for its last 10 minutes, when the planted faults ran). The one open item is chopper_stress, missed at a 1.98 V supply, hot as well as cold, and run at ff_cold, the stress bench's one corner at 1.98 V; it is listed in `signoff/pending` with its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The startup figure counts from the end of a 1 us supply ramp, and the datasheet gives its definition. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN with every configuration at PASS or OPEN). Its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run. The one open item is chopper_stress, missed at a 1.98 V supply, hot as well as cold, and run at ff_cold, the stress bench's one corner at 1.98 V; it is listed in `signoff/pending` with its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The startup figure counts from the end of a 1 us supply ramp, and the datasheet gives its definition. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |
@@ -59,7 +59,7 @@ The figures below are from the sign-off run (`make test`, here `bash .ci/run` wi
 | startup_mean | startup.mean | 0.24 FS (at least 0.23, at most 0.27) at ff_cold; 4 values from 0.24 to 0.25 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | startup_cm | startup.cm_error_mv | 26.6238 mV (at most 60) at ff_cold; 4 values from 7.352 to 26.624 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | reversal_error | model.reversal_error | 0.00068715 (at most 0.001) at tt; 4 values from 0.00024405 to 0.00068715 | schematic deck benches/reversal.sp, run by the model bench, with tspc_dff, rz_gates, dac_switch extracted | met |
-| chopper_stress | stress.chopper_stress_v | 2.0911 V (at most 1.98) at ff_cold; 4 values from 1.8525 to 2.0911, 1 outside | schematic | open: unmet at ff_cold alone, best 2.091 V after four recorded attempts (design notes, section "Chopper stress"); at ff_cold VDD is 1.98 V, the limit itself, so the 0.08 to 0.11 V overshoot of CMOS edges in the switch drivers and the divider exceeds it; a local supply under VDD for both is the next step |
+| chopper_stress | stress.chopper_stress_v | 2.0911 V (at most 1.98) at ff_cold; 4 values from 1.8525 to 2.0911, 1 outside | schematic | open: unmet at a 1.98 V supply, hot as well as cold; best 2.091 V at ff_cold, the stress bench's one corner at 1.98 V (it runs no hot fast corner), after four recorded attempts (design notes, section "Chopper stress"); with VDD at 1.98 V, the limit itself, the 0.08 to 0.11 V overshoot of CMOS edges in the switch drivers and the divider exceeds it; a local supply under VDD for both is the next step |
 | eld_residual | pulse.eld_residual | 0.0885215 (at least 0, at most 0.6) at ff_cold; 4 values from 0.088522 to 0.33844 | schematic, with strongarm, tspc_dff, sum_network, rz_gates, dac_switch, dac_switch_small extracted | met |
 | model_pulse_residual | model.pulse_residual_error | 0.036 (at most 0.05) at ss_hot; 4 values from 0.0231 to 0.036 | model, from block benches with the drawn cells extracted | met |
 | model_pulse_step | model.pulse_step_error_pct | 1.508 % (at most 5) at ss_hot; 4 values from 0.319 to 1.508 | model, from block benches with the drawn cells extracted | met |

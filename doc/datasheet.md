@@ -63,7 +63,7 @@ At -6 dBFS and 101.5625 kHz the model gives an SNDR of 69.6 dB at tt, 68.5 dB at
 
 The decimator's flow rows hold two values each, one for the slow corner (ss, 100 C, 1.60 V) and one for the fast corner (ff, -40 C, 1.95 V) of the routed block, which the sign-off tool files under tt. The least setup slack (4.30 ns) is the slow corner's and the least hold slack (0.22 ns) the fast corner's.
 
-The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision d7da5e4, which took 2678 s on 8 cores and ended in SIGNOFF OPEN, its one open item chopper_stress, missed at ff_cold, the stress bench's one corner at 1.98 V). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing. The startup row is the time from the end of a 1 us supply ramp, with the clock, references, bias and input present from the ramp's start, until both OTA output common modes, each averaged over one chopper cycle of 32 clock periods, stay within 10 mV of their final values. No faster ramp was run, so the figure holds for a 1 us ramp only; a faster supply ramp may take longer to settle.
+The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN, its one open item chopper_stress, missed at ff_cold, the stress bench's one corner at 1.98 V; its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing. The startup row is the time from the end of a 1 us supply ramp, with the references, bias and input present and the clock running, its swing following the supply, from the ramp's start, until both OTA output common modes, each averaged over one chopper cycle of 32 clock periods, stay within 10 mV of their final values. No faster ramp was run, so the figure holds for a 1 us ramp only; a faster supply ramp may take longer to settle.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Figure | Least | Typical (tt) | Greatest | Limit | Worst at | Bench | Netlist |
