@@ -158,7 +158,7 @@ The plan of hohsigmadelta was reviewed before design work by reviewers who had n
      - The window sums decisions 51 to its closing decision less one. The model's first decision is its comparator's own, as in the transistors.
      - ``tests/window_test.tcl``; model_agreement row.
    * - 30
-     - The datasheet said OTA1's inputs never float, tied chopper_stress to ff_cold alone, and gave startup without its 1 us ramp.
+     - The documents said OTA1's inputs never float, tied chopper_stress to ff_cold alone, and gave startup without its 1 us ramp.
      - misleads
      - Each statement restated.
      - Read against the chopper's schematic script and the startup bench.

@@ -30,7 +30,7 @@ make test    # what CI runs: every configuration in signoff/ at every corner: 45
 
 ## Results
 
-The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN with every configuration at PASS or OPEN). Its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run. The one open item is chopper_stress, missed at a 1.98 V supply, hot as well as cold, and run at ff_cold, the stress bench's one corner at 1.98 V; it is listed in `signoff/pending` with its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The startup figure counts from the end of a 1 us supply ramp, and the datasheet gives its definition. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
+The figures below are from the sign-off run (`make test`, here `bash .ci/run` with an empty HOME on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN with every configuration at PASS or OPEN). Its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run. The one open item is chopper_stress, listed in `signoff/pending` with its reason, which the table's row repeats, and its four recorded attempts. Each figure names its bench, the corner that sets it and the netlist kind. The startup figure counts from the end of a 1 us supply ramp, and the datasheet gives its definition. The StrongARM comparator, the flip-flop, the RZ gates, both DAC switch cells and the summing network are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The OTAs, bias, clock buffer, chopper and chopper divider are still schematics.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Row | Bench figure | Worst figure and corner | Netlist | Status |

@@ -44,7 +44,7 @@ Figures from the block benches on the schematic, in the sign-off run of revision
 | OTA1 output common-mode kick at each reversal | 23 mV (ss_cold) to 33 mV (tt), taken back within about four periods | startup, cm_ripple_mv |
 | largest device voltage, supply ramp and operation | 1.91 V (tt), 1.92 V (ss_cold), 1.85 V (ss_hot), 2.09 V (ff_cold) | stress, chopper_stress_v |
 
-At power-up both phases stay low until the divider's first clock edge, so every bootstrap capacitor charges while its switch is off. Every chopper switch is then off, so OTA1's inputs and second-stage gates float until CLK runs. With VDD at 1.98 V, the limit itself, the edges of the chopper's drivers and divider overshoot the rails through their gate-drain capacitance, so their devices see more than 1.98 V for a fraction of a nanosecond at each edge. The overshoot comes from the supply and the edges, not from the cold, so the project's 1.98 V row is missed at a 1.98 V supply, hot as well as cold. The stress bench runs one corner at 1.98 V, ff_cold, where the overshoot is up to 0.11 V and devices see up to 2.09 V; it runs no hot fast corner. The row is listed as open with that figure; the design notes keep the four attempts.
+At power-up both phases stay low until the divider's first clock edge, so every bootstrap capacitor charges while its switch is off. Every chopper switch is then off, so OTA1's inputs and second-stage gates float until CLK runs. With VDD at 1.98 V, the limit itself, the edges of the chopper's drivers and divider overshoot the rails through their gate-drain capacitance, so their devices see more than 1.98 V for a fraction of a nanosecond at each edge. The overshoot needs only the 1.98 V supply and fast CMOS edges, so the project's 1.98 V row is missed at a 1.98 V supply, hot as well as cold. The stress bench runs one corner at 1.98 V, ff_cold, where the overshoot is up to 0.11 V and devices see up to 2.09 V; it runs no hot fast corner. The row is listed as open with that figure; the design notes keep the four attempts.
 
 ## Operating conditions
 
@@ -63,7 +63,7 @@ At -6 dBFS and 101.5625 kHz the model gives an SNDR of 69.6 dB at tt, 68.5 dB at
 
 The decimator's flow rows hold two values each, one for the slow corner (ss, 100 C, 1.60 V) and one for the fast corner (ff, -40 C, 1.95 V) of the routed block, which the sign-off tool files under tt. The least setup slack (4.30 ns) is the slow corner's and the least hold slack (0.22 ns) the fast corner's.
 
-The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN, its one open item chopper_stress, missed at ff_cold, the stress bench's one corner at 1.98 V; its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing. The startup row is the time from the end of a 1 us supply ramp, with the references, bias and input present and the clock running, its swing following the supply, from the ramp's start, until both OTA output common modes, each averaged over one chopper cycle of 32 clock periods, stay within 10 mV of their final values. No faster ramp was run, so the figure holds for a 1 us ramp only; a faster supply ramp may take longer to settle.
+The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.csv` and report (`bash .ci/run` on a clean clone of revision 14afbb4, which took 4165 s on 8 cores and ended in SIGNOFF OPEN, its one open item chopper_stress; its circuit and benches are those of revision d7da5e4, and every figure equals that revision's sign-off run). Each row names its bench figure and the netlist that gave it. "Model" figures come from the real-number model, whose parameters are taken at each corner from block simulations with the drawn cells extracted. Stretch rows gate nothing. The startup row is the time from the end of a 1 us supply ramp, with the references, bias and input present and the clock running, its swing following the supply, from the ramp's start, until both OTA output common modes, each averaged over one chopper cycle of 32 clock periods, stay within 10 mV of their final values. No faster ramp was run, so the figure holds for a 1 us ramp only; a faster supply ramp may take longer to settle.
 
 <!-- results: made by scripts/results.tcl from the sign-off run, do not edit -->
 | Figure | Least | Typical (tt) | Greatest | Limit | Worst at | Bench | Netlist |
@@ -104,7 +104,7 @@ The table is made by `scripts/results.tcl` from the sign-off run's `spec/values.
 | direct_bbm | 89.2 | 120.6 | 179.3 | at least 0 ps | ff_cold | timing.bbm_ps | schematic, with strongarm, tspc_dff, rz_gates, dac_switch, dac_switch_small extracted |
 <!-- end of results -->
 
-Every binding row of the specification is met at every corner. The project's own row chopper_stress is missed at a 1.98 V supply, hot as well as cold, and stays open; at ff_cold, the one corner where the stress bench runs 1.98 V, it reads 2.09 V against 1.98 V (see Chopper above). Two stretch rows are missed and gate nothing. SNDR of 72 dB is missed at every corner (67.9 dB to 69.6 dB), because a second-order loop with a one-bit quantizer at OSR 64 is near 70 dB before any noise. A resonator that moves the noise transfer function's zeros into the band would add about 3.5 dB and is not built. Noise of 32 nV/rtHz is met at tt, ss_cold and ff_cold with the chopper (26.1 to 30.9 nV/rtHz) and missed at ss_hot (35.6 nV/rtHz), where the input and DAC resistors alone give 26.9 nV/rtHz.
+Every binding row of the specification is met at every corner. The project's own row chopper_stress is missed and stays open (see Chopper above). Two stretch rows are missed and gate nothing. SNDR of 72 dB is missed at every corner (67.9 dB to 69.6 dB), because a second-order loop with a one-bit quantizer at OSR 64 is near 70 dB before any noise. A resonator that moves the noise transfer function's zeros into the band would add about 3.5 dB and is not built. Noise of 32 nV/rtHz is met at tt, ss_cold and ff_cold with the chopper (26.1 to 30.9 nV/rtHz) and missed at ss_hot (35.6 nV/rtHz), where the input and DAC resistors alone give 26.9 nV/rtHz.
 
 The model's SNDR at ss_hot (67.9 dB) lies just below the design target of 68 dB, 1.9 dB above the limit.
 

@@ -125,8 +125,8 @@ The row chopper_stress holds every gate-source, gate-drain, gate-body and drain-
 | hold sense per plate, 7 x 7 um, 5.5 um switch, no ready (scratch run of e24457c) | 1.903 V | 2.071 V | 1.812 V | 2.096 V |
 | hold sense and ready, now in the design (dbcc87c) | 1.906 V | 1.919 V | 1.853 V | 2.091 V |
 
-Nine more variants of drive strength, capacitor size, presets and delay, run on scratch copies of e24457c, gave 2.082 to 2.128 V at ff_cold. At ff_cold the supply is 1.98 V, the limit itself, and so it is at any 1.98 V supply, hot or cold; the stress bench runs no hot fast corner. Any device whose terminals span the rails reaches it, and the overshoot of a CMOS output over the rail while its input switches (0.08 to 0.11 V here, through the gate-drain capacitance) exceeds it. The largest figures sit on plain inverters of the divider (2.077 V) as much as on the switch drivers (2.091 V), so no resizing of the chopper alone brings the row under 1.98 V. The row stays on `signoff/pending` with its best figure. The next step is to run the divider and the switch drivers from a local supply that stays some 0.1 V under VDD when VDD is 1.98 V.
+Nine more variants of drive strength, capacitor size, presets and delay, run on scratch copies of e24457c, gave 2.082 to 2.128 V at ff_cold. At ff_cold the supply is 1.98 V, the limit itself, as it is at any 1.98 V supply, hot or cold; the stress bench runs no hot fast corner. Any device whose terminals span the rails reaches it, and the overshoot of a CMOS output over the rail while its input switches (0.08 to 0.11 V here, through the gate-drain capacitance) exceeds it. The largest figures sit on plain inverters of the divider (2.077 V) as much as on the switch drivers (2.091 V), so no resizing of the chopper alone brings the row under 1.98 V. The row stays on `signoff/pending` with its best figure. The next step is to run the divider and the switch drivers from a local supply that stays some 0.1 V under VDD when VDD is 1.98 V.
 
 ## CI time
 
-**The clean-clone run of d7da5e4 took 2678 s and 260 minutes of user time, over the 30 minutes and 240 minutes aimed at.** The same run of 32b2930, whose benches are those of d7da5e4, on an otherwise idle machine took 2773 s and 273 minutes of user time (spec 1709 s, faults 1016 s), so the load of the first run's last minutes did not set its time. The clean-clone run of 14afbb4, with the same benches, took 4165 s (spec 2759 s, faults 1332 s) on an 8-core machine where only a lock comparison of a few seconds ran beside it; its user time was not recorded. Its own stages read: the main configuration's spec check 1624 s, its planted faults 1006 s (the last 10 minutes shared with four resumed tone runs), and the six drawn cells' configurations, the netlists, the layouts and the short tests the rest. Two changes of this issue cut work: the model and agreement benches share each corner's block decks through a folder named by the hash of what each deck reads, and the reversal and transition decks run once a corner, inside the model bench, instead of also as benches of their own. Two others added work that the chopper needs: the transition deck now runs 68 periods instead of 36, so that its sums start after the chopper's first reversal, and the offset bench's 30 samples each run a 2.5 us transient with the chopper. In the spec stage signoff starts the benches in the order of the rows, so the start-up benches began only after 1216 s, behind the offset samples, and ended at 1622 s; the model benches, whose block decks gate the agreement benches, took 844 to 1038 s. The planted fault that halves C1 reruns the whole model bench at four corners in a copy of the project, which shares nothing with the main run. What is left to try: shorter offset transients over one chopper cycle, fewer periods in the transition deck, and block decks keyed by the content of their includes rather than their paths, so that a planted fault reuses the decks it does not touch.
+**The clean-clone run of d7da5e4 took 2678 s and 260 minutes of user time, over the 30 minutes and 240 minutes aimed at.** The same run of 32b2930, whose benches are those of d7da5e4, on an otherwise idle machine took 2773 s and 273 minutes of user time (spec 1709 s, faults 1016 s), so the load of the first run's last minutes did not set its time. Its own stages read: the main configuration's spec check 1624 s, its planted faults 1006 s (the last 10 minutes shared with four resumed tone runs), and the six drawn cells' configurations, the netlists, the layouts and the short tests the rest. Two changes of this issue cut work: the model and agreement benches share each corner's block decks through a folder named by the hash of what each deck reads, and the reversal and transition decks run once a corner, inside the model bench, instead of also as benches of their own. Two others added work that the chopper needs: the transition deck now runs 68 periods instead of 36, so that its sums start after the chopper's first reversal, and the offset bench's 30 samples each run a 2.5 us transient with the chopper. In the spec stage signoff starts the benches in the order of the rows, so the start-up benches began only after 1216 s, behind the offset samples, and ended at 1622 s; the model benches, whose block decks gate the agreement benches, took 844 to 1038 s. The planted fault that halves C1 reruns the whole model bench at four corners in a copy of the project, which shares nothing with the main run. What is left to try: shorter offset transients over one chopper cycle, fewer periods in the transition deck, and block decks keyed by the content of their includes rather than their paths, so that a planted fault reuses the decks it does not touch. The clean-clone run of 14afbb4, with the same benches, took 4165 s (spec 2759 s, faults 1332 s) on an 8-core machine where only a lock comparison of a few seconds ran beside it; its user time was not recorded.
